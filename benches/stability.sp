@@ -1,0 +1,71 @@
+* emblin stability: impedance into every block input and back into the output, DM and CM, and gain peaking
+.include include/defaults.inc
+.param code=0
+.include include/source.inc
+.include include/codepins.inc
+vcc vcc 0 dc {vdd}
+.include include/reference.inc
+.include include/quantiser.inc
+
+* the chain block by block, with a series probe in front of each block input (the + side faces the block)
+* and one between OUTP/OUTN and the quantiser that looks back into the output
+xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_efout vcc 0 bias
+vprobe1p in_p inp dc 0 ac 0
+vprobe1n in_n inn dc 0 ac 0
+xin in_p in_n vcm buf_p buf_n ib_efin vcc 0 ef_in
+vprobe2p gm_p buf_p dc 0 ac 0
+vprobe2n gm_n buf_n dc 0 ac 0
+xgm gm_p gm_n gmout_p gmout_n ib_gm vcc 0 gm
+vprobe3p gf_p gmout_p dc 0 ac 0
+vprobe3n gf_n gmout_n dc 0 ac 0
+xgf gf_p gf_n core_p core_n ib_gf vcc 0 gain_fixed
+vprobe4p vga_p core_p dc 0 ac 0
+vprobe4n vga_n core_n dc 0 ac 0
+xvga vga_p vga_n load_n load_p g2 g1 g0 ib_vga vcc 0 vga
+vprobe5p out_p load_p dc 0 ac 0
+vprobe5n out_n load_n dc 0 ac 0
+xout out_p out_n outp outn ib_efout vcc 0 ef_out
+vprobe6p outp outp_q dc 0 ac 0
+vprobe6n outn outn_q dc 0 ac 0
+xload outp_q outn_q vcc 0 quantiser
+
+* wire loads as in the top level
+xwire_bufp buf_p 0 cparasitic C=15f
+xwire_bufn buf_n 0 cparasitic C=15f
+xwire_corep core_p 0 cparasitic C=20f
+xwire_coren core_n 0 cparasitic C=20f
+xwire_loadp load_p 0 cparasitic C=15f
+xwire_loadn load_n 0 cparasitic C=15f
+xwire_outp outp 0 cparasitic C=10f
+xwire_outn outn 0 cparasitic C=10f
+
+* the post step expects exactly this order: for code 0 then 7, the DM gain, the CM gain,
+* then DM and CM for probes 1 to 6
+.control
+set appendwrite
+foreach setting 0 7
+  alterparam code = $setting
+  alterparam src_sign = -1
+  reset
+  ac dec 20 10meg 100g
+  write stability.raw v(outp) v(outn) v(in_p) v(in_n)
+  alterparam src_sign = 1
+  reset
+  ac dec 20 10meg 100g
+  write stability.raw v(outp) v(outn) v(in_p) v(in_n)
+  alter @vsrcp[acmag] = 0
+  foreach probe 1 2 3 4 5 6
+    alter @vprobe{$probe}p[acmag] = 0.5
+    alter @vprobe{$probe}n[acmag] = -0.5
+    ac dec 20 10meg 100g
+    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n)
+    alter @vprobe{$probe}p[acmag] = 1
+    alter @vprobe{$probe}n[acmag] = 1
+    ac dec 20 10meg 100g
+    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n)
+    alter @vprobe{$probe}p[acmag] = 0
+    alter @vprobe{$probe}n[acmag] = 0
+  end
+end
+.endc
+.end

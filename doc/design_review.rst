@@ -1,0 +1,113 @@
+Design review of the emblin plan
+================================
+
+The plan was reviewed before any circuit work against the specification and its locked rows. The
+reviewers worked concrete cases by hand from the kit's model cards and ran no circuit simulation.
+Each finding below was fixed in the plan before the first schematic, and each names the testbench or
+run that now covers it. R10 and R11 were checked for their mechanism with a simple hybrid-pi model, not
+to their exact figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The vga span shrinks because the emitter resistance of each npn13G2 (28.5 ohm at Nx = 1) and any
+       ballast turn the cell gain N into N(1 + a)/(1 + a N/M). With 2 V_T of ballast the span is 2.2 dB
+       at typical and 1.7 dB at slow, under the 3 dB limit.
+     - blocks gain_span
+     - No ballast in the vga, 24 diode and 32 pair instances a side at 0.125 mA each, and a DAC of
+       (6 + code)/13 of 8 mA, for about 6.1 dB typical and 5.9 dB slow. Only gain_fixed, whose ratio is
+       fixed, carries ballast.
+     - codes testbench, gain_span and gain_monotonic at every corner
+   * - R2
+     - The gain budget left out the transistors' own re in the degeneration voltage D and the
+       capacitance of the output node, so D grew from 101 to 122 mV and the chain fell to 19.5 to 21 dB
+       at slow and cold_high.
+     - blocks gain_top at slow
+     - D = (R_E + re) I + V_T = 0.085 V, an output node budget of 65 fF plus the bleed, and 2 dB of
+       gain margin to both limits at every corner.
+     - ac testbench, gain_top at every corner
+   * - R3
+     - The PMOS bleed's capacitance grows with its current, so the output time constant is
+       R_L C_fixed + c_I (V_L - V_DC). An hv bleed puts the pole at 1.2 GHz and the chain at 20 dB at slow.
+     - blocks gain_top (hv), costs 1.4 dB (lv)
+     - lv PMOS bleed with L of about 0.3 um, and D lowered to 0.085 V so that V_L - V_DC is 0.95 V,
+       which places the pole near 2.8 GHz.
+     - ac and codes testbenches (gain and group delay)
+   * - R4
+     - The ef_out Vce is V_DC + Vbe + swing less the collector drop, independent of VCC, so it peaks at
+       slow (high sheet resistance, cold): 1.49 V with a 0.2 V drop and 1.56 V with a 2 % mirror error.
+       A collector diode instead forward-biases the base-collector junction by 0.3 to 0.5 V.
+     - blocks vce_max at slow
+     - A 0.4 V collector resistor and no diode, and the bleed and DAC currents from one mirror family.
+     - vce testbench, vce_max at every corner
+   * - R5
+     - The output common mode is 0.75 V at slow, so an hv NMOS quantiser pair would need its tail below
+       ground and only an ideal bench sink would pass.
+     - costs margin, wrong load
+     - The quantiser model is an sg13_hv_pmos pair with a real PMOS mirror tail, and the output common
+       mode is given as 0.75 to 1.35 V.
+     - every chain testbench, through the shared quantiser include
+   * - R6
+     - The 200 fF cap_cmim could be read as sitting on the quantiser drains, which would leave OUTP and
+       OUTN with about 10 fF and hide the follower's negative resistance.
+     - costs margin, wrong load
+     - One cap_cmim from each quantiser gate (OUTP, OUTN) to GND.
+     - the quantiser include, and the ac testbench prints the load capacitance at OUTP (load_cap_ff)
+   * - R7
+     - Peaking referred to the 10 MHz gain reads 0.58 dB on a flat chain when the source is coupled by
+       20 pF into 4.2 kohm.
+     - costs margin, false failures
+     - 2 x 2 nF source coupling in every testbench (38 kHz corner).
+     - stability testbench, peaking_dm
+   * - R8
+     - A 10 % area sigma on every npn13G2 gives 90 to 150 mV of differential output offset per sigma,
+       which can push the vga pair and ef_out past 1.5 V and the bleed out of saturation on some seeds,
+       and no row runs Vce under mismatch.
+     - costs margin, device safety
+     - 0.1 V a side of offset in every Vce and Vsd budget, 4 instances a side in ef_in and gm, ballast
+       in gain_fixed. The hd testbench prints vce_max_v and bleed_vsd_min_v under every seed, and a make
+       target checks Vce over 20 seeds at slow and cold_high.
+     - hd testbench under mismatch samples, make target for the seed sweep
+   * - R9
+     - With 16 unballasted instances per role the HD2 sigma is about -58 dBc, so all 20 seeds pass only
+       84 % of the time.
+     - costs margin on a fixed row
+     - Ballasted gain_fixed (8 and 16 instances), vga with 24 and 32, for an estimated sigma of
+       -61.6 dBc with the limit at 3.8 sigma.
+     - hd2_mismatch over 20 seeds
+   * - R10
+     - Wide hv NMOS tails (0.2, 0.8 and 1.4 pF) pass common mode from stage to stage and lift the
+       common-mode gain to +2.7 dB near 15 GHz.
+     - blocks peaking_cm
+     - Series resistors at the tail sources (about 20 ohm in gain_fixed, 10 ohm in the DAC) or npn
+       tails, and the row judged again with the extracted core.
+     - stability testbench, peaking_cm at every corner
+   * - R11
+     - The gm input has negative resistance in both modes (CM -5.3 kohm from 0.22 to 46 GHz, DM
+       -114 ohm from 5 to 38 GHz), which a base resistor alone cannot cure.
+     - blocks rin_cm and rin_dm
+     - A 500 ohm shunt from each gm base to a node decoupled by 2 pF for the lower band, a gm base
+       resistor of 100 to 300 ohm for the upper band and 100 ohm base resistors in ef_in, at a cost of
+       about 0.4 dB of gain and up to 1.2 dB of noise figure.
+     - stability testbench, rin_dm and rin_cm
+   * - R12
+     - A signed cubic fitted from the compression between two levels cannot resolve stages at -75 to
+       -90 dBc, because the gain change (2.25 HD3) is below the transient's amplitude error.
+     - blocks model_hd3
+     - Fit the complex third harmonic at the operating level after dividing out H(3f)/H(f)^3, with a
+       fixed step of at most T/512 and reltol of 1e-5 or less; compression at four times the level only
+       confirms the sign.
+     - pytest with a known cubic and a swapped sign; model_hd3 at tt (the model is not built yet)
+
+The reviewers found these sound: the DC levels at typical, the ef_in and gm Vce near 1.0 V, the tail
+compliance at slow (0.43 to 0.51 V), the gm HD3 formula, the gain-cell noise terms, a noise figure of
+about 7.7 dB typical and 9.5 dB hot at code 0, about 65 mW of power, about 85 ps of group delay, a core
+area of about 13,000 um2, an HBT thermal time constant of about 5 ns, and a CI load of 60 to 110 CPU
+minutes.

@@ -1,0 +1,1 @@
+"""emblin measurement code and behavioural model."""

@@ -1,0 +1,88 @@
+"""Flattening of a SPICE netlist far enough to find every npn13G2's terminal nets."""
+
+import re
+from pathlib import Path
+
+from .harmonics import MeasurementError
+
+DEVICE = "npn13g2"
+GROUND = ("0", "gnd")
+
+
+def _logical_lines(text):
+    lines, control = [], False
+    for raw in text.split("\n"):
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".control"):
+            control = True
+        if control:
+            control = not low.startswith(".endc")
+            continue
+        if not line or line[0] == "*":
+            continue
+        line = re.sub(r"\s\$\s.*$|;.*$", "", line)
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(texts):
+    """{name: (ports, [(instance, nodes, model)])} and the top-level instances."""
+    circuits, top, inside = {}, [], None
+    for text in texts:
+        for line in _logical_lines(text):
+            words = [word for word in line.split() if "=" not in word and word.lower() != "params:"]
+            first = words[0].lower()
+            if first == ".subckt":
+                inside = words[1].lower()
+                circuits[inside] = ([word.lower() for word in words[2:]], [])
+            elif first == ".ends":
+                inside = None
+            elif first[0] == "x":
+                entry = (words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower())
+                (circuits[inside][1] if inside else top).append(entry)
+    return circuits, top
+
+
+def npn_terminals(texts, top_instance):
+    """[(device path, collector net, emitter net)] for every npn13G2 under the named top-level instance."""
+    circuits, top = read_subcircuits(texts)
+    chosen = [entry for entry in top if entry[0] == top_instance.lower()]
+    if not chosen:
+        raise MeasurementError(f"no top-level instance {top_instance}")
+    found = []
+
+    def walk(name, nodes, model, prefix, mapping):
+        nets = [mapping.get(node, "0" if node in GROUND else f"{prefix}.{node}" if prefix else node) for node in nodes]
+        nets = ["0" if net in GROUND else net for net in nets]
+        path = f"{prefix}.{name}" if prefix else name
+        if model == DEVICE:
+            found.append((path, nets[0], nets[2]))
+            return
+        if model not in circuits:
+            return
+        ports, elements = circuits[model]
+        if len(ports) != len(nets):
+            raise MeasurementError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {model}")
+        inner = dict(zip(ports, nets))
+        for child, child_nodes, child_model in elements:
+            walk(child, child_nodes, child_model, path, inner)
+
+    for name, nodes, model in chosen:
+        walk(name, nodes, model, "", {})
+    if not found:
+        raise MeasurementError(f"no npn13G2 under {top_instance}")
+    return found
+
+
+def read_texts(*paths):
+    texts = []
+    for path in paths:
+        try:
+            texts.append(Path(path).read_text(errors="replace"))
+        except OSError as error:
+            raise MeasurementError(f"{path}: {error.strerror}") from None
+    return texts

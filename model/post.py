@@ -1,0 +1,199 @@
+"""Post steps of the testbenches: read what a deck wrote in its run folder and print its figures."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import harmonics, netlist, picks, rawfile
+from .harmonics import MeasurementError
+
+TONE = 1.6e9
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 200.0
+OUTPUT_PEAK = 0.2
+
+
+def differential(plot, plus="v(outp)", minus="v(outn)"):
+    return plot[plus] - plot[minus]
+
+
+def at_frequency(frequency, values, wanted=TONE):
+    frequency = np.real(frequency)
+    if not frequency[0] <= wanted <= frequency[-1]:
+        raise MeasurementError(f"{wanted:g} Hz is outside the sweep {frequency[0]:g} to {frequency[-1]:g}")
+    return np.interp(wanted, frequency, np.real(values)) + 1j * np.interp(wanted, frequency, np.imag(values))
+
+
+def group_delay(frequency, response, wanted=TONE):
+    """-d(phase)/d(omega) at the wanted frequency, from the unwrapped phase."""
+    frequency = np.real(frequency)
+    phase = np.unwrap(np.angle(response))
+    delay = -np.gradient(phase, 2 * np.pi * frequency)
+    return float(np.interp(wanted, frequency, delay))
+
+
+def plots_named(path, name, count):
+    plots = [plot for plot in rawfile.read(path) if plot.name.lower().startswith(name.lower())]
+    if len(plots) != count:
+        raise MeasurementError(f"{path}: {len(plots)} {name} plots, {count} expected")
+    return plots
+
+
+def codes(folder):
+    gains, delays = [], []
+    for plot in plots_named(folder / "codes.raw", "AC", 8):
+        response = differential(plot)
+        gains.append(20 * np.log10(abs(at_frequency(plot.scale, response))))
+        delays.append(group_delay(plot.scale, response) * 1e12)
+    worst_delay, _ = picks.largest(delays)
+    figures = {"span_db": picks.span_db(gains), "min_step_db": picks.min_step_db(gains), "gd_max_ps": worst_delay}
+    return figures | {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+
+
+def noise_figure_db(input_noise):
+    """NF from the input-referred density (V/sqrt(Hz)) at one side of the source, whose EMF is twice it.
+
+    The source resistors are noiseless in the deck, so the whole density is added noise. Referred to the
+    differential EMF it is 4 times as large, against 4 k T0 200 ohm of source noise.
+    """
+    added = 4 * abs(input_noise) ** 2
+    return 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * SOURCE_OHMS))
+
+
+def noise(folder):
+    figures = []
+    for plot in plots_named(folder / "noise.raw", "Noise Spectral", 8):
+        figures.append(noise_figure_db(at_frequency(plot.scale, plot["inoise_spectrum"]).real))
+    worst, code = picks.largest(figures)
+    return {"nf_db": worst, "nf_worst_code": code}
+
+
+def _terminals(folder):
+    texts = netlist.read_texts(folder / "run.sp", folder / "cells.spice")
+    return netlist.npn_terminals(texts, "xdut")
+
+
+def largest_vce(plots, terminals):
+    """Largest collector-emitter voltage over every device and every point of every plot."""
+    worst = -np.inf
+    for plot in plots:
+        for _, collector, emitter in terminals:
+            worst = max(worst, float(np.max(_node(plot, collector) - _node(plot, emitter))))
+    return worst
+
+
+def _node(plot, name):
+    if name in ("0", "gnd"):
+        return np.zeros(len(plot.data))
+    for key in (name, f"v({name})"):
+        if key in plot:
+            return np.real(plot[key])
+    raise MeasurementError(f"node {name} is not in plot '{plot.name}'")
+
+
+def tone_amplitudes(plot, signal, end=None, cycles=16):
+    return harmonics.harmonics(np.real(plot.scale), np.real(signal), TONE, cycles, end=end)
+
+
+def hd(folder):
+    plot = rawfile.read_plot(folder / "hd.raw", "Transient")
+    amplitudes = tone_amplitudes(plot, differential(plot))
+    level = abs(amplitudes[0])
+    if abs(level / OUTPUT_PEAK - 1) > 0.02:
+        raise MeasurementError(f"output fundamental {2 * level * 1e3:.1f} mVpp is not within 2 % of 400 mVpp")
+    figures = {"hd3_dbc": harmonics.distortion_dbc(amplitudes, 3), "hd2_dbc": harmonics.distortion_dbc(amplitudes, 2),
+               "output_mvpp": 2 * level * 1e3}
+    figures["vce_max_v"] = largest_vce([plot], _terminals(folder))
+    supply = _node(plot, "vcc")
+    figures["bleed_vsd_min_v"] = float(min(np.min(supply - _node(plot, f"xdut.{side}")) for side in ("loadp", "loadn")))
+    # all node voltages over 16 cycles come to about 50 MB a run, so the file goes once it is read
+    (folder / "hd.raw").unlink()
+    return figures
+
+
+def vce(folder):
+    terminals = _terminals(folder)
+    plots = plots_named(folder / "vce_op.raw", "Operating", 8) + [rawfile.read_plot(folder / "vce_tran.raw", "Transient")]
+    return {"vce_max_v": largest_vce(plots, terminals), "npn_count": len(terminals)}
+
+
+FUNCTION_SETTLE, FUNCTION_DWELL, FUNCTION_CYCLES = 25e-9, 6.25e-9, 8
+
+
+def function(folder):
+    plot = rawfile.read_plot(folder / "function.raw", "Transient")
+    output, source = differential(plot), differential(plot, "v(srcp)", "v(srcn)")
+    levels, gains = [], []
+    for code in range(8):
+        end = FUNCTION_SETTLE + (code + 1) * FUNCTION_DWELL
+        out = abs(tone_amplitudes(plot, output, end, FUNCTION_CYCLES)[0])
+        emf = abs(tone_amplitudes(plot, source, end, FUNCTION_CYCLES)[0])
+        levels.append(out)
+        gains.append(20 * np.log10(out / emf))
+    figures = {"gain_db": gains[-1], "code_steps_up": picks.steps_up(levels)}
+    return figures | {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+
+
+PROBES = [("in_p", "in_n"), ("gm_p", "gm_n"), ("gf_p", "gf_n"), ("vga_p", "vga_n"), ("out_p", "out_n"), ("outp", "outn")]
+
+
+def probe_impedances(plot, index):
+    """DM and CM impedance looking into the + side of series probe index (1 to 6)."""
+    plus, minus = PROBES[index - 1]
+    voltage_p, voltage_n = plot[f"v({plus})"], plot[f"v({minus})"]
+    current_p, current_n = -plot[f"i(vprobe{index}p)"], -plot[f"i(vprobe{index}n)"]
+    return voltage_p, voltage_n, current_p, current_n
+
+
+def dm_impedance(voltage_p, voltage_n, current_p, current_n):
+    return (voltage_p - voltage_n) / ((current_p - current_n) / 2)
+
+
+def cm_impedance(voltage_p, voltage_n, current_p, current_n):
+    return ((voltage_p + voltage_n) / 2) / (current_p + current_n)
+
+
+def peaking_db(response):
+    """Highest gain over the sweep above the gain at its first point."""
+    gain = 20 * np.log10(np.abs(response))
+    return float(np.max(gain) - gain[0])
+
+
+def stability(folder):
+    plots = plots_named(folder / "stability.raw", "AC", 28)
+    dm_peak, cm_peak, dm_rin, cm_rin = -np.inf, -np.inf, np.inf, np.inf
+    for setting in range(2):
+        group = plots[14 * setting:14 * (setting + 1)]
+        dm_peak = max(dm_peak, peaking_db(differential(group[0])))
+        cm_in = (group[1]["v(in_p)"] + group[1]["v(in_n)"]) / 2
+        cm_out = (group[1]["v(outp)"] + group[1]["v(outn)"]) / 2
+        cm_peak = max(cm_peak, float(np.max(20 * np.log10(np.abs(cm_out / cm_in)))))
+        for index in range(1, 7):
+            dm_rin = min(dm_rin, float(np.min(dm_impedance(*probe_impedances(group[2 * index], index)).real)))
+            cm_rin = min(cm_rin, float(np.min(cm_impedance(*probe_impedances(group[2 * index + 1], index)).real)))
+    return {"dm_peak_db": dm_peak, "cm_peak_db": cm_peak, "dm_rin_min_ohm": dm_rin, "cm_rin_min_ohm": cm_rin}
+
+
+BENCHES = {"codes": codes, "noise": noise, "hd": hd, "vce": vce, "function": function, "stability": stability}
+
+
+def main(argv):
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python -m model.post {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (MeasurementError, rawfile.RawFileError, KeyError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,31 @@
+import pytest
+
+from model import netlist
+from model.harmonics import MeasurementError
+
+
+def test_terminals_under_the_named_instance(cases):
+    texts = netlist.read_texts(cases / "small_chain.spice")
+    found = netlist.npn_terminals(texts, "xdut")
+    assert found == [
+        ("xdut.xleft.xq1", "vcc", "xdut.xleft.mid"),
+        ("xdut.xleft.xq2[1]", "xdut.y1", "0"),
+        ("xdut.xleft.xq2[0]", "xdut.y1", "0"),
+        ("xdut.xright.xq1", "vcc", "xdut.xright.mid"),
+        ("xdut.xright.xq2[1]", "out", "0"),
+        ("xdut.xright.xq2[0]", "out", "0"),
+    ]
+
+
+def test_missing_instance_or_file_fails(cases, tmp_path):
+    texts = netlist.read_texts(cases / "small_chain.spice")
+    with pytest.raises(MeasurementError, match="no top-level instance"):
+        netlist.npn_terminals(texts, "xabsent")
+    with pytest.raises(MeasurementError):
+        netlist.read_texts(tmp_path / "absent.spice")
+
+
+def test_port_count_mismatch_fails(cases):
+    text = (cases / "small_chain.spice").read_text().replace("xdut in in2 out vcc 0 pair", "xdut in out vcc 0 pair")
+    with pytest.raises(MeasurementError, match="ports"):
+        netlist.npn_terminals([text], "xdut")
