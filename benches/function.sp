@@ -3,7 +3,8 @@
 * 2 pF coupling settles the input bias in about 20 ns, where the usual 2 nF would take microseconds;
 * at 1.6 GHz it costs under 0.01 dB
 .param src_couple=2p src_amp=0.014
-.param ramp=1n settle=25n dwell=6.25n
+* the bias takes about 130 ns to settle after the ramp, so code 0 starts at 140 ns
+.param ramp=1n settle=140n dwell=6.25n
 .include include/source.inc
 vcc vcc 0 pwl(0 0 {ramp} {vdd})
 .include include/reference.inc
@@ -25,7 +26,8 @@ rcode1 code1 g1 1k
 rcode0 code0 g0 1k
 
 .control
-tran 4.8828125p 75n 0 4.8828125p
+* 64 points a cycle are enough for the fundamental
+tran 9.765625p 190n 0 9.765625p
 write function.raw v(outp) v(outn) v(srcp) v(srcn) v(vcc) v(g2) v(g1) v(g0)
 .endc
 .end

@@ -1,6 +1,7 @@
 """Post steps of the testbenches: read what a deck wrote in its run folder and print its figures."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -120,15 +121,24 @@ def vce(folder):
     return {"vce_max_v": largest_vce(plots, terminals), "npn_count": len(terminals)}
 
 
-FUNCTION_SETTLE, FUNCTION_DWELL, FUNCTION_CYCLES = 25e-9, 6.25e-9, 8
+FUNCTION_CYCLES = 8
+
+
+def code_timing(deck):
+    """The deck's settle and dwell times in seconds, from its .param line."""
+    found = {name: float(value) * 1e-9 for name, value in re.findall(r"\b(settle|dwell)=([\d.]+)n\b", deck)}
+    if set(found) != {"settle", "dwell"}:
+        raise MeasurementError("the deck gives no settle and dwell times in ns")
+    return found["settle"], found["dwell"]
 
 
 def function(folder):
+    settle, dwell = code_timing(netlist.read_texts(folder / "run.sp")[0])
     plot = rawfile.read_plot(folder / "function.raw", "Transient")
     output, source = differential(plot), differential(plot, "v(srcp)", "v(srcn)")
     levels, gains = [], []
     for code in range(8):
-        end = FUNCTION_SETTLE + (code + 1) * FUNCTION_DWELL
+        end = settle + (code + 1) * dwell
         out = abs(tone_amplitudes(plot, output, end, FUNCTION_CYCLES)[0])
         emf = abs(tone_amplitudes(plot, source, end, FUNCTION_CYCLES)[0])
         levels.append(out)

@@ -92,9 +92,11 @@ def test_hd_with_a_truncated_raw_fails(tmp_path):
 
 
 def test_function_counts_rising_codes(tmp_path):
-    end = post.FUNCTION_SETTLE + 8 * post.FUNCTION_DWELL
+    settle, dwell = 25e-9, 6.25e-9
+    (tmp_path / "run.sp").write_text("* run\n.param ramp=1n settle=25n dwell=6.25n\n.end\n")
+    end = settle + 8 * dwell
     time = np.arange(int(end * post.TONE * 256) + 1) / (256 * post.TONE)
-    code = np.clip(np.floor((time - post.FUNCTION_SETTLE) / post.FUNCTION_DWELL), 0, 7)
+    code = np.clip(np.floor((time - settle) / dwell), 0, 7)
     levels = np.array([1, 1.2, 1.4, 1.3, 2.0, 2.3, 2.6, 3.0])
     emf = 0.01 * np.cos(2 * np.pi * post.TONE * time)
     output = levels[code.astype(int)] * 0.1 * np.cos(2 * np.pi * post.TONE * time)
@@ -104,3 +106,9 @@ def test_function_counts_rising_codes(tmp_path):
     figures = post.function(tmp_path)
     assert figures["code_steps_up"] == 6
     assert figures["gain_db"] == pytest.approx(20 * np.log10(30), abs=1e-3)
+
+
+def test_code_timing_must_be_given():
+    assert post.code_timing(".param ramp=1n settle=140n dwell=6.25n") == pytest.approx((140e-9, 6.25e-9))
+    with pytest.raises(MeasurementError, match="settle and dwell"):
+        post.code_timing(".param ramp=1n dwell=6.25n")
