@@ -10,7 +10,7 @@ BENCHES := ac codes hd noise power vce stability function
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists characterise test pytest signoff pending clean
+.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds clean
 
 all: characterise
 
@@ -32,11 +32,8 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc
 	@grep -q "^\*\*\.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $< is missing or incomplete"; exit 1; }
 
 characterise: setup
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/emblin.toml $$bench --corner tt > build/characterise.$$bench.log 2>&1 \
-	    || { echo "bench $$bench failed, see build/characterise.$$bench.log"; exit 1; }; \
-	  grep -E "^[a-z_0-9]+ = " build/characterise.$$bench.log | sed "s/^/$$bench./"; \
-	done
+	signoff sim signoff/emblin.toml $(BENCHES) --corner tt \
+	  --out build/signoff/characterise > build/characterise.log 2>&1; status=$$?; cat build/characterise.log; exit $$status
 
 test: pytest signoff pending
 
@@ -49,6 +46,19 @@ signoff: setup
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Longer records, run by hand before the corners are closed and never in CI. Each leaves the figures
+# of every run in its log, failures too.
+CROSSING_BENCHES := ac codes noise vce stability
+CROSSING_CORNERS := fast_low,slow_high,slow_passives_fast,fast_passives_slow
+
+crossings: setup
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+vce-seeds: setup
+	signoff sim signoff/emblin.toml hd --corner slow,cold_high \
+	  --out build/signoff/vce-seeds > build/vce-seeds.log 2>&1; status=$$?; cat build/vce-seeds.log; exit $$status
 
 clean:
 	rm -rf build

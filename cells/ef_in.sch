@@ -29,18 +29,18 @@ C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RBASEN w=4e-6 l=1.27e-6 model=rppd body=
 C {lab_pin.sym} 1160 -30 0 1 {name=l7 lab=INN}
 C {lab_pin.sym} 1160 30 0 1 {name=l8 lab=base_n}
 T {100 ohm base resistor} 1210 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1480 0 0 0 {name=QP[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1480 0 0 0 {name=QP[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l9 lab=VCC}
 C {lab_pin.sym} 1460 0 0 0 {name=l10 lab=base_p}
 C {lab_pin.sym} 1500 30 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 1500 0 0 1 {name=l12 lab=GND}
-T {follower, 0.25 mA per instance} 1530 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QN[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {follower, 0.125 mA per instance} 1530 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QN[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=VCC}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=base_n}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=GND}
-T {follower, 0.25 mA per instance} 1850 -60 0 0 0.2 0.2 {}
+T {follower, 0.125 mA per instance} 1850 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 240 0 0 {name=MDIODE l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 210 0 1 {name=l17 lab=IB}
 C {lab_pin.sym} 180 240 0 0 {name=l18 lab=IB}

@@ -12,20 +12,23 @@ C {ipin.sym} -200 120 0 0 {name=p5 lab=IB}
 C {iopin.sym} -200 150 0 0 {name=p6 lab=VCC}
 C {iopin.sym} -200 180 0 0 {name=p7 lab=GND}
 T {emblin ef_out: cascodes, loads, bleeds and output followers} -200 250 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RLOADP w=4e-6 l=5.730e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RLOADP w=4e-6 l=4.350e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=load_p}
-T {R_L 390 ohm, V_DC 0.5 V at 1.28 mA} 250 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RLOADN w=4e-6 l=5.730e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {R_L 300 ohm, V_DC 0.5 V at 1.67 mA.
+The cascode current sets how much of the
+mismatch offset turns into HD2, so R_L is low
+and gm carries the gain.} 250 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RLOADN w=4e-6 l=4.350e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l3 lab=VCC}
 C {lab_pin.sym} 520 30 0 1 {name=l4 lab=load_n}
-T {R_L 390 ohm} 570 -60 0 0 0.2 0.2 {}
+T {R_L 300 ohm} 570 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=QCP[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 -30 0 1 {name=l5 lab=load_p}
 C {lab_pin.sym} 820 0 0 0 {name=l6 lab=cascode_base}
 C {lab_pin.sym} 860 30 0 1 {name=l7 lab=INP}
 C {lab_pin.sym} 860 0 0 1 {name=l8 lab=GND}
-T {cascode, 0.43 mA per instance.
+T {cascode, 0.56 mA per instance.
 The vga collectors and the bleed sit on its emitter,
 so only three instances load the R_L node.} 890 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1160 0 0 0 {name=QCN[2:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -34,15 +37,15 @@ C {lab_pin.sym} 1140 0 0 0 {name=l10 lab=cascode_base}
 C {lab_pin.sym} 1180 30 0 1 {name=l11 lab=INN}
 C {lab_pin.sym} 1180 0 0 1 {name=l12 lab=GND}
 T {cascode} 1210 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=MBLEEDP l=0.5u w=59.4u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=MBLEEDP l=0.5u w=51.3u ng=46 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l13 lab=VCC}
 C {lab_pin.sym} 1500 30 0 1 {name=l14 lab=INP}
 C {lab_pin.sym} 1460 0 0 0 {name=l15 lab=bleed_gate}
 C {lab_pin.sym} 1500 0 0 1 {name=l16 lab=VCC}
-T {2.7 mA bleed into the cascode emitter.
+T {2.33 mA bleed into the cascode emitter.
 At this low-impedance node its drain C and rout
 cost no gain, so it is sized for high Vov and low noise.} 1530 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MBLEEDN l=0.5u w=59.4u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MBLEEDN l=0.5u w=51.3u ng=46 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=VCC}
 C {lab_pin.sym} 1820 30 0 1 {name=l18 lab=INN}
 C {lab_pin.sym} 1780 0 0 0 {name=l19 lab=bleed_gate}
@@ -53,7 +56,7 @@ C {lab_pin.sym} 220 210 0 1 {name=l21 lab=VCC}
 C {lab_pin.sym} 220 270 0 1 {name=l22 lab=bleed_gate}
 C {lab_pin.sym} 180 240 0 0 {name=l23 lab=bleed_gate}
 C {lab_pin.sym} 220 240 0 1 {name=l24 lab=VCC}
-T {200 uA diode, ratio 13.5.
+T {200 uA diode, ratio 11.7.
 Its Vsg is near the bleed Vsd, which keeps the ratio.} 250 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 240 0 0 {name=CBLEED model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 210 0 1 {name=l25 lab=VCC}

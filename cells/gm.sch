@@ -42,22 +42,22 @@ C {lab_pin.sym} -200 -150 0 0 {name=l16 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -200 -90 0 0 {name=l17 sig_type=std_logic lab=BN}
 T {100 ohm} -160 -175 0 0 0.18 0.18 {}
 T {pair} -400 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} -300 120 0 0 {name=QP[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -300 120 0 0 {name=QP[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -280 90 0 1 {name=l18 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -320 120 0 0 {name=l19 sig_type=std_logic lab=BP}
 C {lab_pin.sym} -280 150 0 1 {name=l20 sig_type=std_logic lab=EP}
 C {lab_pin.sym} -280 120 0 1 {name=l21 sig_type=std_logic lab=GND}
-T {4 x Nx=1, 0.39 mA each} -260 65 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=QN[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {8 x Nx=1, 0.19 mA each, for offset} -260 65 0 0 0.18 0.18 {}
+C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=QN[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 90 0 1 {name=l22 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 120 0 0 {name=l23 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 20 150 0 1 {name=l24 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 120 0 1 {name=l25 sig_type=std_logic lab=GND}
-T {4 x Nx=1, 0.39 mA each} 40 65 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -150 250 0 0 {name=RDEG w=10u l=2.08u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {8 x Nx=1, 0.19 mA each, for offset} 40 65 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -150 250 0 0 {name=RDEG w=10u l=1.40u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 220 0 0 {name=l26 sig_type=std_logic lab=EP}
 C {lab_pin.sym} -150 280 0 0 {name=l27 sig_type=std_logic lab=EN}
-T {61 ohm, D = 85 mV with re} -110 195 0 0 0.18 0.18 {}
+T {43 ohm, D = 66 mV with re} -110 195 0 0 0.18 0.18 {}
 T {split tails} -400 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -280 400 0 0 {name=RTP w=5u l=1.27u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 370 0 0 {name=l28 sig_type=std_logic lab=EP}
