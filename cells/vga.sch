@@ -15,13 +15,13 @@ C {iopin.sym} -400 -490 0 0 {name=p8 lab=IB}
 C {iopin.sym} -400 -460 0 0 {name=p9 lab=VCC}
 C {iopin.sym} -400 -430 0 0 {name=p10 lab=GND}
 T {diodes} -100 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QDP[47:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=QDP[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=GND}
-T {48 per side, 62 uA each, no ballast} 450 -330 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 250 -300 0 0 {name=QDN[47:0] model=npn13G2 spiceprefix=X Nx=1}
+T {24 per side, 0.125 mA each, no ballast} 450 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 250 -300 0 0 {name=QDN[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 270 -330 0 1 {name=l5 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 230 -300 0 0 {name=l6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 270 -270 0 1 {name=l7 sig_type=std_logic lab=INN}

@@ -10,7 +10,7 @@ The lv PMOS drain capacitance is about 0.55 fF per um of width at Vsd = 0.6 V, n
 
 ## Fix
 
-ef_out now has a common-base cascode (three npn13G2 per side) between the vga collectors and R_L. The vga collectors and the bleed both sit on the cascode emitters, so neither their capacitance nor the bleed's output conductance loads R_L. With only about 1.3 mA of DC left in the cascode, the load node carries the cascode collectors, the follower and the wiring. The bleed no longer needs a low Vdsat, so it is an lv PMOS of W = 59.4 um, L = 0.5 um at 2.7 mA, with its 200 uA reference at a Vsg (1.1 V) close to its own Vsd. V_DC is 0.50 V at tt.
+ef_out now has a common-base cascode (three npn13G2 per side) between the vga collectors and R_L. The vga collectors and the bleed both sit on the cascode emitters, so neither their capacitance nor the bleed's output conductance loads R_L. The load node carries only the cascode collectors, the follower and the wiring. The bleed no longer needs a low Vdsat, so it is an lv PMOS of L = 0.5 um with its 200 uA reference at a Vsg (1.1 V) close to its own Vsd. V_DC is 0.50 V at tt. The first cascode version had R_L = 390 ohm, a 2.7 mA bleed (W = 59.4 um) and 1.3 mA in the cascode, which gave the figures below. R_L is now 300 ohm with a 2.33 mA bleed (W = 51.3 um) and 1.67 mA in the cascode, and gm makes up the gain (see ef_out-mismatch-hd2.md).
 
 | corner | gain 1.6 GHz before | gain after | HD3 after (400 mVpp) |
 |---|---|---|---|
