@@ -49,11 +49,11 @@ pending:
 
 # Longer records, run by hand before the corners are closed and never in CI. Each leaves the figures
 # of every run in its log, failures too.
-CROSSING_BENCHES := ac codes noise vce stability
+CROSSING_BENCHES := ac codes hd noise vce stability
 CROSSING_CORNERS := fast_low,slow_high,slow_passives_fast,fast_passives_slow
 
 crossings: setup
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 vce-seeds: setup

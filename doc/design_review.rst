@@ -111,3 +111,21 @@ compliance at slow (0.43 to 0.51 V), the gm HD3 formula, the gain-cell noise ter
 about 7.7 dB typical and 9.5 dB hot at code 0, about 65 mW of power, about 85 ps of group delay, a core
 area of about 13,000 um2, an HBT thermal time constant of about 5 ns, and a CI load of 60 to 110 CPU
 minutes.
+
+Where the circuits depart from these fixes
+------------------------------------------
+
+The first cuts showed that some fixes above needed more, and the circuits now differ from the plan in
+these places. Each has a note in notes/ with its numbers.
+
+- R1 and R9: the vga pair has 24 instances a side, not 32, because every instance puts about 5 fF on its
+  collector. The codes testbench gives a span of 5.3 to 6.0 dB over the four corners rather than 5.9 to
+  6.1 dB. The 20-seed HD2 is -57.2 dBc at worst, and most of it came from gm offset turned into second
+  harmonic at the ef_out cascode, which 8 instances a side in gm and ef_in and more DC in the cascode cured.
+- R2 and R3: the lv PMOS bleed showed about 67 fF/mA and the vga about 150 fF on each output, so the load
+  pole fell near 1.2 GHz and the gain to 18.6 dB. ef_out now has a common-base cascode with the bleed on its
+  emitters, R_L is 300 ohm and the gm degeneration is 43 ohm, which gives 22.4 to 24.2 dB over the corners.
+- R10: the DAC steers identical switched units, and a 10 ohm resistor per unit changed the common-mode
+  current gain by less than 0.1 dB, so the units have none. The stability testbench covers the row.
+- R11: the gm base resistors are 100 ohm, the low end of the range, because they were the largest noise
+  source of the core.

@@ -17,7 +17,29 @@ into a voltage.
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn yet), simulated by
+`signoff run signoff/emblin.toml` on commit 00397ac at the tt corner (2.5 V, 27 C), except where a row
+names its corners. The limits are the specification's.
+
+| figure | value | limit |
+|---|---|---|
+| differential gain at 1.6 GHz, top code | 23.5 dB (22.4 to 24.2 dB over tt, slow, fast, cold_high) | 20 to 26 dB |
+| gain span over the eight codes | 5.7 dB (5.3 dB at cold_high) | at least 3 dB |
+| smallest step between codes | 0.56 dB (0.51 dB at cold_high) | at least 0 dB, monotonic |
+| HD3 at 400 mVpp out, top code | -68.4 dBc (-65.4 dBc at fast) | at most -60 dBc (-70 dBc stretch at tt) |
+| HD2 over 20 mismatch seeds | -57.2 dBc worst, -64.0 dBc median | at most -50 dBc |
+| group delay at 1.6 GHz, worst code | 54 ps (61 ps at slow) | at most 120 ps |
+| noise figure, 200 ohm source at 290 K, worst code | 9.5 dB (9.9 dB at fast) | at most 12 dB |
+| supply power, top code | 69.0 mW | at most 90 mW |
+| largest npn13G2 Vce | 1.10 V (1.15 V at slow) | at most 1.5 V |
+| DM gain peaking, codes 0 and 7 | 0.21 dB | at most 1 dB |
+| CM gain, input pins to output pins | -19.7 dB | at most 1 dB |
+| lowest real part into any block input or back into the output, DM / CM | 4.9 / 1.2 ohm | above 0 |
+| gain from a supply ramp, transient FFT | 23.4 dB, and all 7 code steps rise | 20 to 26 dB, 7 steps |
+| quantiser load at OUTP (ac testbench) | 218 fF | |
+
+The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model, the drawn core and
+the datasheet are not built yet, and signoff/pending lists them.
 
 ## Commands
 
@@ -38,6 +60,24 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, scipy, pytest and matplotlib | the measurement code in model/, installed from PyPI into build/venv |
 | make, patch, rsync | the build, and signoff's planted faults |
+
+## Design conventions
+
+- Every npn13G2 that must match is a separate instance (xschem vector instances), because copies made
+  with `m` share one mismatch draw. No subcircuit of our own carries `m=`.
+- MOS junction areas and perimeters are left at zero in the schematics, so the kit's model wrapper
+  computes them from w and ng as a pre-layout estimate.
+- Nets between blocks and long nets inside blocks carry estimated wire capacitance (the kit's
+  `cparasitic`, 10 to 20 fF).
+- Each block receives one 100 uA reference from the bias block and mirrors it to its own tails. The DAC
+  and the bleed references share one PMOS mirror family.
+- Testbenches drive the chain from an ideal differential sine behind 2 x 100 ohm and 2 x 2 nF, load it
+  with the quantiser model (an sg13_hv_pmos pair with a 200 uA mirror tail, 2 kohm drains and 200 fF of
+  cap_cmim on each gate), sink 200 uA from IREF with 1 Mohm in parallel, and drive the gain pins through
+  1 kohm.
+- Gain is taken from the source EMF to OUTP - OUTN. The noise figure is taken against the source's
+  200 ohm at 290 K whatever the corner temperature; the source resistors are noiseless in `.noise` and
+  their noise is added back in the post step.
 
 ## Layout of the repository
 

@@ -1,0 +1,32 @@
+# Records outside CI
+
+These runs are too long for CI or cover corners that the locked rows do not name. They were made on the
+schematics of commit 00397ac. Failures would be listed here too; none of these runs missed a limit.
+
+## Crossings of the specification's ranges
+
+`make crossings` runs the ac, codes, hd (nominal only), noise, vce and stability testbenches at four corners
+that the supply, temperature and process ranges allow beyond the locked four (benches/crossings.toml). The
+figures below came from that target before hd was added to it, plus one `signoff sim` of hd at the same four
+corners.
+
+| corner | process | res, cap | VCC | temp | gain | span | HD3 | NF | Vce max | DM peaking | rin DM / CM |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_low | ff, hbt bcs | bcs | 2.375 V | 85 C | 22.28 dB | 6.01 dB | -64.4 dBc | 9.89 dB | 1.01 V | 0.05 dB | 4.86 / 1.19 ohm |
+| slow_high | ss, hbt wcs | wcs | 2.625 V | -20 C | 24.30 dB | 5.35 dB | -72.0 dBc | 9.25 dB | 1.18 V | 0.25 dB | 4.93 / 1.21 ohm |
+| slow_passives_fast | ss, hbt wcs | bcs | 2.375 V | -20 C | 23.05 dB | 5.38 dB | -65.3 dBc | 8.85 dB | 1.12 V | 0 dB | 5.36 / 1.32 ohm |
+| fast_passives_slow | ff, hbt bcs | wcs | 2.625 V | 85 C | 23.60 dB | 6.00 dB | -69.4 dBc | 10.25 dB | 1.06 V | 0.37 dB | 4.46 / 1.09 ohm |
+
+The common-mode gain stayed at -18.1 dB or below, the smallest code step at 0.51 dB or above and the group
+delay at 60.2 ps or below. The lowest HD3 margin is at fast_low (fast, hot and low supply), where the vga pair
+and the ef_out cascode share the least Vce.
+
+## Vce and HD2 over 20 seeds at slow and cold_high
+
+`make vce-seeds` runs the hd testbench with the 20 fixed mismatch seeds at slow and cold_high, where the
+largest Vce is expected.
+
+| corner | largest Vce (transient, 400 mVpp out) | smallest bleed Vsd | HD2 worst | HD3 range |
+|---|---|---|---|---|
+| slow | 1.208 V | 1.247 V | -58.5 dBc | -70.7 to -68.9 dBc |
+| cold_high | 1.198 V | 1.193 V | -58.0 dBc | -68.4 to -66.6 dBc |
