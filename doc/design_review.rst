@@ -1,7 +1,7 @@
 Design review of the emblin plan
 ================================
 
-The plan was reviewed before any circuit work against the specification and its locked rows. The
+The plan (emblin architecture) was reviewed before any circuit work against the specification and its locked rows. The
 reviewers worked concrete cases by hand from the kit's model cards and ran no circuit simulation.
 Each finding below was fixed in the plan before the first schematic, and each names the testbench or
 run that now covers it. R10 and R11 were checked for their mechanism with a simple hybrid-pi model, not

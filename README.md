@@ -89,5 +89,5 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
 | model/ | the raw-file reader, the harmonic extractor and the post steps of the testbenches |
 | tests/ | pytest cases, self-made inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked rows and the list of open items |
-| doc/ | the design review of the plan |
+| doc/ | the design review of the architecture, and the records of runs made outside CI |
 | notes/ | one short note per design failure met, with its cause and fix |

@@ -17,7 +17,7 @@ We took the npn13G2 areas of each of the two seeds from an operating point (`sho
 | vga | -55.0 dBc | -55.1 dBc |
 | ef_out | -90.7 dBc | -82.7 dBc |
 
-The vga term follows eps x / 2 of the plan. The gm and ef_in terms do not, because a split-tail pair and a follower make no HD2 from an area error at low frequency. Here the error is a DC offset. Seed 10 draws gm areas with a mean of 1.10 on one side and 0.80 on the other, so the gm output current is offset by 7 % and the load DC by plus and minus 0.1 V. The offset divides the cascode current unequally between the sides. Each cascode emitter moves by the log of its own current, and that voltage drives the vga collectors and the bleed on that node (about 215 fF by estimate), so its second harmonic no longer cancels between the sides. A nominal chain with an ideal 0.26 mA DC current between the cascode emitters gave -53.0 dBc. The same current between the load nodes, which leaves the cascode currents equal, gave -70.1 dBc, and 50 fF more on the cascode emitters moved seed 10's gm term from -52.3 to -50.8 dBc.
+The vga term follows the eps x / 2 estimate of the emblin architecture (Matching and HD2). The gm and ef_in terms do not, because a split-tail pair and a follower make no HD2 from an area error at low frequency. Here the error is a DC offset. Seed 10 draws gm areas with a mean of 1.10 on one side and 0.80 on the other, so the gm output current is offset by 7 % and the load DC by plus and minus 0.1 V. The offset divides the cascode current unequally between the sides. Each cascode emitter moves by the log of its own current, and that voltage drives the vga collectors and the bleed on that node (about 215 fF by estimate), so its second harmonic no longer cancels between the sides. A nominal chain with an ideal 0.26 mA DC current between the cascode emitters gave -53.0 dBc. The same current between the load nodes, which leaves the cascode currents equal, gave -70.1 dBc, and 50 fF more on the cascode emitters moved seed 10's gm term from -52.3 to -50.8 dBc.
 
 ## Fix
 

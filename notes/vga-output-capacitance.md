@@ -10,4 +10,4 @@ Every Nx = 1 instance puts about 1.9 fF of base-collector capacitance (cbco, cjc
 
 ## Fix
 
-The pair now has 24 instances per side (0.167 mA each at code 7) and the dump quad 2 per role. The output node carries 152 fF per side at code 7 and 125 fF at code 0 (tt), and the top-code gain at 1.6 GHz rose by 0.5 dB (0.3 dB from the pair, 0.2 dB from the smaller dump). The cost is 0.3 dB of span at 10 MHz (0.06 dB at 1.6 GHz) and a slightly larger mismatch HD2, from 24 rather than 32 pair instances. HD3 at x = 0.074 stays near -87 dBc, because the re mismatch between the diodes and the pair is small. The output node budget of the plan still cannot hold the vga, so the pole at the load nodes must be recomputed with about 150 fF from the vga alone.
+The pair now has 24 instances per side (0.167 mA each at code 7) and the dump quad 2 per role. The output node carries 152 fF per side at code 7 and 125 fF at code 0 (tt), and the top-code gain at 1.6 GHz rose by 0.5 dB (0.3 dB from the pair, 0.2 dB from the smaller dump). The cost is 0.3 dB of span at 10 MHz (0.06 dB at 1.6 GHz) and a slightly larger mismatch HD2, from 24 rather than 32 pair instances. HD3 at x = 0.074 stays near -87 dBc, because the re mismatch between the diodes and the pair is small. The output node budget of the emblin architecture (65 fF, Budgets at the top code) cannot hold the vga, so ef_out now places a common-base cascode between the vga collectors and the loads (notes/ef_out-bleed-capacitance.md).
