@@ -29,7 +29,12 @@ vprobe6p outp outp_q dc 0 ac 0
 vprobe6n outn outn_q dc 0 ac 0
 xload outp_q outn_q vcc 0 quantiser
 
-* wire loads as in the top level
+* wire loads as in the top level, and the core's own between gm and gain_fixed and on its outputs,
+* which the core cell carries but the split gm and gain_fixed instances here do not
+xwire_gmoutp gmout_p 0 cparasitic C=15f
+xwire_gmoutn gmout_n 0 cparasitic C=15f
+xwire_coreoutp core_p 0 cparasitic C=20f
+xwire_coreoutn core_n 0 cparasitic C=20f
 xwire_bufp buf_p 0 cparasitic C=15f
 xwire_bufn buf_n 0 cparasitic C=15f
 xwire_corep core_p 0 cparasitic C=20f

@@ -32,11 +32,14 @@ names its corners. The limits are the specification's.
 | noise figure, 200 ohm source at 290 K, worst code | 9.5 dB (9.9 dB at fast) | at most 12 dB |
 | supply power, top code | 69.0 mW | at most 90 mW |
 | largest npn13G2 Vce | 1.10 V (1.15 V at slow) | at most 1.5 V |
-| DM gain peaking, codes 0 and 7 | 0.21 dB | at most 1 dB |
-| CM gain, input pins to output pins | -19.7 dB | at most 1 dB |
+| DM gain peaking, codes 0 and 7 | 0.16 dB | at most 1 dB |
+| CM gain, input pins to output pins | -19.9 dB | at most 1 dB |
 | lowest real part into any block input or back into the output, DM / CM | 4.9 / 1.2 ohm | above 0 |
 | gain from a supply ramp, transient FFT | 23.4 dB, and all 7 code steps rise | 20 to 26 dB, 7 steps |
 | quantiser load at OUTP (ac testbench) | 218 fF | |
+
+The stability rows come from a later `signoff sim signoff/emblin.toml stability` on the same circuits,
+after the stability testbench was given the core's own wire loads, which it had left out.
 
 The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model, the drawn core and
 the datasheet are not built yet, and signoff/pending lists them.
