@@ -18,7 +18,7 @@ corners.
 | fast_passives_slow | ff, hbt bcs | wcs | 2.625 V | 85 C | 23.60 dB | 6.00 dB | -69.4 dBc | 10.25 dB | 1.06 V | 0.37 dB | 4.46 / 1.09 ohm |
 
 The stability figures of this table predate the core's own wire loads in the stability testbench
-(15 fF between gm and gain_fixed, 20 fF on the core outputs), which moved them by less than 0.1 dB and
+(15 fF between gm and gain_fixed, 20 fF on the core outputs), which moved the peaking figures by 0.2 dB or less and
 0.01 ohm at the locked corners. The common-mode gain stayed at -18.1 dB or below, the smallest code step at 0.51 dB or above and the group
 delay at 60.2 ps or below. The lowest HD3 margin is at fast_low (fast, hot and low supply), where the vga pair
 and the ef_out cascode share the least Vce.
