@@ -10,7 +10,7 @@ BENCHES := ac codes hd noise power vce stability function
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds clean
+.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds layout layout-png clean
 
 all: characterise
 
@@ -42,6 +42,23 @@ pytest: setup
 
 signoff: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The core layout. Magic's exit code says nothing about errors in the script, so the GDS is
+# removed first and must exist afterwards.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
 
 pending:
 	@echo "open items (signoff/pending):"

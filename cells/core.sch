@@ -38,20 +38,3 @@ C {lab_pin.sym} 400 -60 0 1 {name=l19 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 400 -20 0 1 {name=l20 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 300 -120 0 0 {name=l21 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 300 120 0 0 {name=l22 sig_type=std_logic lab=GND}
-T {estimated wire load} -300 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CWMP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -200 270 0 0 {name=l23 sig_type=std_logic lab=MIDP}
-C {lab_pin.sym} -200 330 0 0 {name=l24 sig_type=std_logic lab=GND}
-T {gm to gain cell} -160 245 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} -50 300 0 0 {name=CWMN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -50 270 0 0 {name=l25 sig_type=std_logic lab=MIDN}
-C {lab_pin.sym} -50 330 0 0 {name=l26 sig_type=std_logic lab=GND}
-T {gm to gain cell} -10 245 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CWOP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l27 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 300 330 0 0 {name=l28 sig_type=std_logic lab=GND}
-T {output to vga} 340 245 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 450 300 0 0 {name=CWON model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 450 270 0 0 {name=l29 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 450 330 0 0 {name=l30 sig_type=std_logic lab=GND}
-T {output to vga} 490 245 0 0 0.18 0.18 {}
