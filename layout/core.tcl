@@ -141,6 +141,18 @@ proc padstack {x ypad dir} {
     return $yc
 }
 
+# Metal2 across the whole width of a resistor pad and 1.7 um beyond it, with via2 and
+# via3 over the outer part, so that a branch current leaves the pad without crowding.
+# Returns the y of the middle of the via part.
+proc padbar {x half ypad dir} {
+    rect metal2 [expr {$x - $half}] [expr {$ypad - 0.185 * $dir}] [expr {$x + $half}] [expr {$ypad + 1.7 * $dir}]
+    set y1 [expr {$ypad + 0.5 * $dir}]
+    set y2 [expr {$ypad + 1.7 * $dir}]
+    via 2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    via 3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
 # HBT arrays: 16 matched devices and a dummy at each end, on a 6.3 um pitch (the
 # substrate rings overlap, which the kit allows). P/N order is common centroid and
 # antisymmetric, so the right half mirrors the left with P and N exchanged.
@@ -331,11 +343,12 @@ set rlow [expr {$yc - 5.2}]
 
 # resistor with its top pad stubbed into channel ge; returns the bottom pad centre
 proc gmres {key name x xstub net} {
-    global rtop
+    global rtop resw
     set yc [resistor $key $name $x $rtop]
     set yt [rtop $key $yc]
-    padvia $xstub 0.25 $yt
-    stub ge $net $xstub 0.3 $yt
+    set half [expr {$resw($key) / 2.0 - 0.07}]
+    rect metal2 [expr {$x - $half}] [expr {$yt - 0.185}] [expr {$x + $half}] [expr {$yt + 0.6}]
+    stub ge $net $xstub 0.7 $yt
     return [rbot $key $yc]
 }
 
@@ -352,15 +365,15 @@ set mpitch 3.45
 proc ux {j} { global mpitch; return [expr {($j - 16) * $mpitch}] }
 
 set chan_gm_top [expr {$rlow - 0.5}]
-channel gm $chan_gm_top -$xbus $xbus {{TP 1.0} {TN 1.0} {SP 1.0} {SN 1.0} {SB 0.5 -6.9 0.3}}
+channel gm $chan_gm_top -$xbus $xbus {{TP 1.0} {TN 1.0} {SP 1.0} {SN 1.0} {SB 0.5 -6.9 6.9}}
 foreach {s p} {-1 P 1 N} {
-    foreach {key net} [list RT T$p RS S$p] {
-        set x [expr {$s * ($key eq "RT" ? 25.2 : 14.0)}]
-        set ys [padstack $x $ybot($key$p) -1]
+    foreach {key net x half} [list RT T$p 25.2 2.43 RS S$p 14.0 4.93] {
+        set x [expr {$s * $x}]
+        set ys [padbar $x $half $ybot($key$p) -1]
         strap gm $net $x 0.6 $ys
     }
 }
-set ys [padstack -6.3 $ybot(RSB) -1]
+set ys [padbar -6.3 0.93 $ybot(RSB) -1]
 strap gm SB -6.3 0.6 $ys
 
 # unit: j = 0 and 32 are dummies, 16 is the reference; left half alternates P and N,
@@ -482,15 +495,15 @@ foreach s {-1 1} {
 # gain_fixed tail resistors: RT (TAIL to TD), RST (ST to GND), RSB (SB to GND)
 set ftop [expr {[lindex $span(g2) 0] - 1.8}]
 set yc [resistor rtgf rt -26.0 $ftop]
-foreach x {-33.0 -26.0 -19.0} {
-    set ys [padstack $x [rtop rtgf $yc] 1]
-    strap g2 TD $x 0.6 $ys
+set ys [padbar -26.0 9.93 [rtop rtgf $yc] 1]
+foreach x {-33.0 -28.0 -23.0 -18.0} {
+    strap g2 TD $x 0.7 $ys
 }
 set rt_bottom [rbot rtgf $yc]
 set yc [resistor rsgf rst 17.0 $ftop]
+set ys [padbar 17.0 19.93 [rtop rsgf $yc] 1]
 foreach x {2.0 11.0 20.0 29.0} {
-    set ys [padstack $x [rtop rsgf $yc] 1]
-    strap g2 ST $x 0.6 $ys
+    strap g2 ST $x 0.7 $ys
 }
 set rst_bottom [rbot rsgf $yc]
 set yc [resistor shunt rsb2 -8.0 $ftop]
