@@ -57,7 +57,9 @@ proc tag {net layer x1 y1 x2 y2} {
     port make
 }
 
-# Horizontal metal3 buses, listed top down as {net width}, with 0.4 um between them.
+# Horizontal metal3 buses, listed top down as {net width ?x1 x2?}, with 0.4 um between them.
+# A GND line (G1, G2) between the P and N buses and between neighbouring channels keeps the
+# coupling of each side the same.
 # Every stub that enters a channel crosses all of its buses, so each differential net
 # sees the same wire length and the same crossings.
 proc channel {name top x1 x2 buses} {
@@ -197,10 +199,10 @@ proc base {x y dir s} {
     return [expr {$x + $s * 0.8}]
 }
 
-# ballast under (dir 1) or over (dir -1) an emitter, emitter stub on metal2 to its top pad
-proc ballast {name x y dir} {
+# ballast `drop` below (dir 1) or above (dir -1) an emitter, emitter stub on metal2 to its pad
+proc ballast {name x y dir drop} {
     global res
-    set yr [expr {$y - 5.4 * $dir}]
+    set yr [expr {$y - $drop * $dir}]
     place $res(ballast) $name $x $yr
     set near [expr {$yr + 1.165 * $dir}]
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.77 * $dir}] [expr {$x + 0.3}] $near
@@ -230,12 +232,12 @@ tag VCC metal3 -$xbus -2.0 $xbus 0
 set yd -7.0
 set yrd [expr {$yd - 5.4}]
 set chan_d_top [expr {$yrd - 1.9}]
-channel d $chan_d_top -$xbus $xbus {{MIDP 1.0} {MIDN 1.0}}
+channel d $chan_d_top -$xbus $xbus [list {MIDP 1.0} [list G1 0.5 $xl $xr] {MIDN 1.0} [list G2 0.5 $xl $xr]]
 for {set i 0} {$i < 18} {incr i} {
     set x [hx $i]
     set r [role $i 0]
     place npn13G2 qd$i $x $yd
-    set yr [ballast rd$i $x $yd 1]
+    set yr [ballast rd$i $x $yd 1 5.4]
     if {$r eq "D"} {
         hdummy $x $yd 1
         ballast_short $x $yr
@@ -256,14 +258,14 @@ for {set i 0} {$i < 18} {incr i} {
 
 # gain_fixed pair, two rows mirrored about the shared TAIL bus (QPP, QPN)
 
-set ya [expr {[lindex $span(d) 0] - 0.4 - 2.4 - 0.4 - 4.0}]
-channel oa [expr {$ya + 4.0 + 2.4}] -$xbus $xbus {{OUTP 1.0} {OUTN 1.0}}
-channel ba [expr {$ya - 2.3}] -$xbus $xbus {{MIDN 0.5} {MIDP 0.5}}
-set ytail [expr {$ya - 5.4 - 3.2}]
+channel oa [expr {[lindex $span(d) 0] - 0.4}] -$xbus $xbus [list {OUTP 1.0} [list G1 0.5 $xl $xr] {OUTN 1.0} [list G2 0.5 $xl $xr]]
+set ya [expr {[lindex $span(oa) 0] - 4.0}]
+channel ba [expr {$ya - 2.3}] -$xbus $xbus [list {MIDN 0.5} [list G1 0.5 $xl $xr] {MIDP 0.5}]
+set ytail [expr {$ya - 6.3 - 3.2}]
 set yb [expr {2 * $ytail - $ya}]
-channel bb [expr {$yb + 3.7}] -$xbus $xbus {{MIDP 0.5} {MIDN 0.5}}
+channel bb [expr {$yb + 4.6}] -$xbus $xbus [list {MIDN 0.5} [list G1 0.5 $xl $xr] {MIDP 0.5}]
 set chan_ob_top [expr {$yb - 4.0}]
-channel ob $chan_ob_top -$xbus $xbus {{OUTN 1.0} {OUTP 1.0}}
+channel ob $chan_ob_top -$xbus $xbus [list [list G0 0.5 $xl $xr] {OUTN 1.0} [list G1 0.5 $xl $xr] {OUTP 1.0} [list G2 0.5 $xl $xr]]
 
 rect metal1 -51.6 [expr {$ytail - 1.6}] 51.6 [expr {$ytail + 1.6}]
 foreach s {-1 1} {
@@ -280,7 +282,7 @@ foreach {row y dir swap cchan bchan} [list a $ya 1 0 oa ba b $yb -1 1 ob bb] {
         set x [hx $i]
         set r [role $i $swap]
         if {$dir == 1} { place npn13G2 qp$row$i $x $y } else { place npn13G2 qp$row$i $x $y v }
-        set yr [ballast rp$row$i $x $y $dir]
+        set yr [ballast rp$row$i $x $y $dir 6.3]
         if {$r eq "D"} {
             hdummy $x $y $dir
             ballast_short $x $yr
@@ -300,9 +302,9 @@ foreach {row y dir swap cchan bchan} [list a $ya 1 0 oa ba b $yb -1 1 ob bb] {
 # gm pair (QP, QN) with its collectors on MIDP/MIDN
 
 set chan_gc_top [expr {[lindex $span(ob) 0] - 0.4}]
-channel gc $chan_gc_top -$xbus $xbus {{MIDP 1.0} {MIDN 1.0}}
+channel gc $chan_gc_top -$xbus $xbus [list {MIDP 1.0} [list G1 0.5 $xl $xr] {MIDN 1.0}]
 set yg [expr {[lindex $span(gc) 0] - 4.0}]
-channel ge [expr {$yg - 2.3}] -$xbus $xbus [list {EP 1.0} {EN 1.0} {BP 0.5} {BN 0.5} [list GND 1.0 $xl $xr]]
+channel ge [expr {$yg - 2.3}] -$xbus $xbus [list {BP 0.5} {EP 1.0} [list GND 1.0 $xl $xr] {EN 1.0} {BN 0.5}]
 for {set i 0} {$i < 18} {incr i} {
     set x [hx $i]
     set r [role $i 0]
@@ -365,7 +367,7 @@ set mpitch 3.45
 proc ux {j} { global mpitch; return [expr {($j - 16) * $mpitch}] }
 
 set chan_gm_top [expr {$rlow - 0.5}]
-channel gm $chan_gm_top -$xbus $xbus {{TP 1.0} {TN 1.0} {SP 1.0} {SN 1.0} {SB 0.5 -6.9 6.9}}
+channel gm $chan_gm_top -$xbus $xbus {{TP 1.0} {SP 1.0} {SB 0.5 -6.9 6.9} {SN 1.0} {TN 1.0}}
 foreach {s p} {-1 P 1 N} {
     foreach {key net x half} [list RT T$p 25.2 2.43 RS S$p 14.0 4.93] {
         set x [expr {$s * $x}]
@@ -521,8 +523,9 @@ foreach s {-1 1} {
     rect metal4 [expr {$x - 1.0}] [expr {$ftail - 2.0}] [expr {$x + 1.0}] [expr {$ytail}]
     via 3 [expr {$x - 1.0}] [expr {$ftail - 2.0}] [expr {$x + 1.0}] $ftail
     set x [expr {$s * $col(gnd)}]
-    rect metal4 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] [lindex $bus(ge,GND) 1]
+    rect metal4 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] [lindex $span(d) 1]
     land ge GND $x 1.0
+    foreach {c g} {d G1 d G2 oa G1 oa G2 ba G1 bb G1 ob G0 ob G1 ob G2 gc G1} { land $c $g $x 1.0 }
     via 3 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] $fgnd
 }
 
