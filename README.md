@@ -17,7 +17,7 @@ into a voltage.
 
 ## Results at typical
 
-Every figure below comes from the schematics (no block is drawn yet), simulated by
+Every figure below comes from the schematics (before the core was drawn), simulated by
 `signoff run signoff/emblin.toml` on commit 00397ac at the tt corner (2.5 V, 27 C), except where a row
 names its corners. The limits are the specification's.
 
@@ -41,8 +41,8 @@ names its corners. The limits are the specification's.
 The stability rows come from a later `signoff sim signoff/emblin.toml stability` on the same circuits,
 after the stability testbench was given the core's own wire loads, which it had left out.
 
-The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model, the drawn core and
-the datasheet are not built yet, and signoff/pending lists them.
+The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model and the datasheet
+are not built yet, and the chain testbenches do not simulate the extracted core yet. signoff/pending lists them.
 
 ## Commands
 
@@ -50,6 +50,8 @@ the datasheet are not built yet, and signoff/pending lists them.
 |---|---|
 | `make` | sets up the Python environment (build/venv), netlists the schematics into build/xschem and characterises the chain at typical with `signoff sim`, printing every figure of every testbench |
 | `make test` | runs the measurement code's pytest cases, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the core with Magic (layout/core.tcl) into build/layout/core.gds and adds the EXTBlock layer over its rppd resistors (layout/extblock.py) |
+| `make layout-png` | renders doc/core_layout.png from that GDS with KLayout (layout/core_png.py) |
 
 CI (`.ci/run`) installs what the build needs and runs `make test`.
 
@@ -63,6 +65,8 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy, scipy, pytest and matplotlib | the measurement code in model/, installed from PyPI into build/venv |
 | make, patch, rsync | the build, and signoff's planted faults |
+| Magic | the core layout, in batch mode with the kit's magicrc |
+| KLayout's Python module (`$PYTHON_EXE`) | the EXTBlock fix-up of the core GDS and its picture |
 
 ## Design conventions
 
@@ -70,8 +74,8 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
   with `m` share one mismatch draw. No subcircuit of our own carries `m=`.
 - MOS junction areas and perimeters are left at zero in the schematics, so the kit's model wrapper
   computes them from w and ng as a pre-layout estimate.
-- Nets between blocks and long nets inside blocks carry estimated wire capacitance (the kit's
-  `cparasitic`, 10 to 20 fF).
+- Nets between blocks and long nets inside blocks that are not drawn carry estimated wire capacitance
+  (the kit's `cparasitic`, 10 to 20 fF). The core has none, because its extraction gives them.
 - Each block receives one 100 uA reference from the bias block and mirrors it to its own tails. The DAC
   and the bleed references share one PMOS mirror family.
 - Testbenches drive the chain from an ideal differential sine behind 2 x 100 ohm and 2 x 2 nF, load it
@@ -91,6 +95,7 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
 | benches/ | plain ngspice testbenches and their shared includes (source, quantiser load, reference, gain pins) |
 | model/ | the raw-file reader, the harmonic extractor and the post steps of the testbenches |
 | tests/ | pytest cases, self-made inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked rows and the list of open items |
+| layout/ | the Magic script of the core, the EXTBlock fix-up and the script that draws its picture |
+| signoff/ | the sign-off configurations (emblin.toml for the chain, core.toml for the drawn core), the copy of the locked rows and the list of open items |
 | doc/ | the design review of the architecture, and the records of runs made outside CI |
 | notes/ | one short note per design failure met, with its cause and fix |
