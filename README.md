@@ -44,6 +44,46 @@ after the stability testbench was given the core's own wire loads, which it had 
 The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model and the datasheet
 are not built yet, and the chain testbenches do not simulate the extracted core yet. signoff/pending lists them.
 
+## Core layout
+
+The core (gm and gain_fixed with their mirrors and tails) is drawn by layout/core.tcl, a Magic script
+that places the kit's devices in rows and joins them with straight metal. From the top down it holds
+the VCC bus, the 16 gain_fixed diodes, the two rows of the 32 gain_fixed pair devices mirrored about
+their shared TAIL bus, the 16 gm pair devices, the gm resistors, the gm mirror, the two rows of the
+gain_fixed mirror with its tail resistors, the GND bus and the 2 pF decoupling capacitor with the input
+shunts. The npn13G2 cells come from the kit's GDS library, the rppd, cap_cmim and MOS devices from
+Magic's generators.
+
+Every HBT row has 16 matched devices in a common-centroid P/N order that the right half mirrors with
+P and N exchanged, and a shorted dummy at each end whose terminals are tied to its own substrate ring.
+Each gain_fixed device has its ballast directly below (or above) it. The MOS tails and mirrors are rows
+of 2 x 8u/1u units with the reference in the middle, the gm tails interleaved, and shorted dummy units
+at the ends. LVS drops the shorted dummies. Each row sends its terminals on metal2 stubs into a channel
+of horizontal metal3 buses, and every stub crosses the whole channel, so both sides of a differential
+net have the same length and crossings. GND lines separate the P and N buses of the HBT channels and
+the neighbouring channels. Vertical joints between channels are metal4 straps, P on the left and N on the right.
+
+Wires carry their branch currents within the kit's limits for 105 C (SG13G2 Process Specification Rev. 1.2,
+section Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA per via and
+1.2 mA/um of rppd width. The widest branches are the gain_fixed tail (6 mA, through 3.2 um of Metal1 and
+2 um of Metal4 per side, and metal2 as wide as RT and RST), the GND bus (4 um of Metal3) and the gm tails
+(1.5 mA on 1 um buses).
+
+The figures below come from the extracted layout of commit 6991717, by
+`signoff run signoff/core.toml --only drc,lvs,pex -j 2 --out build/runs/layout/check` (area, wiring) and
+`signoff extract signoff/core.toml core` (capacitance per net, summed from build/extracted/core.spice).
+
+| figure | value |
+|---|---|
+| DRC (KLayout, the kit's deck) | no errors |
+| LVS (Magic and netgen) | match |
+| size | 116.4 x 180.6 um, 21035 um2 |
+| wiring capacitance, all nets | 1544 fF |
+| OUTP, OUTN | 87.7 fF each, of which 66 fF to GND and 5.9 fF between them |
+| MIDP, MIDN (gm to gain_fixed) | 130.9 / 130.2 fF, of which 93 fF to GND and 8.2 fF between them |
+
+![core layout](doc/core_layout.png)
+
 ## Commands
 
 | command | what it does |
