@@ -32,3 +32,31 @@ largest Vce is expected.
 |---|---|---|---|---|
 | slow | 1.208 V | 1.247 V | -58.5 dBc | -70.7 to -68.9 dBc |
 | cold_high | 1.198 V | 1.193 V | -58.0 dBc | -68.4 to -66.6 dBc |
+
+## Chain at tt with the extracted core
+
+Before the chain configuration takes the core's layout, we simulated the chain once with it, in a copy
+of the project at commit 6991717 whose signoff/emblin.toml gained a `[[cell]]` entry for core with
+`layout = "build/layout/core.gds"` and `parasitics = "c"`. In that copy `signoff sim signoff/emblin.toml
+ac codes hd stability --corner tt -j 2` ran on the extracted core, and the same command (without stability)
+ran on the schematic core with its former estimated wire loads (15 fF on MIDP and MIDN, 20 fF on OUTP and
+OUTN) for comparison.
+
+| figure at tt | schematic core | extracted core |
+|---|---|---|
+| gain at 1.6 GHz, top code | 23.46 dB | 23.47 dB |
+| gain span | 5.72 dB | 5.72 dB |
+| smallest code step | 0.56 dB | 0.56 dB |
+| group delay, worst code | 54.1 ps | 63.3 ps |
+| HD3, nominal | -68.4 dBc | -66.4 dBc |
+| HD2, nominal | -131.9 dBc | -97.7 dBc |
+| HD2 over 20 seeds, worst | -57.2 dBc | -50.5 dBc |
+| HD3 over 20 seeds | -69.0 to -67.2 dBc | -67.4 to -64.5 dBc |
+| DM peaking, CM gain | | 0.16 dB, -19.9 dB |
+| lowest input resistance, DM / CM | | 4.9 / 1.2 ohm |
+
+The extracted core carries about 130 fF on each MID net and 88 fF on each output, far more than the
+estimates, which shows as 9 ps of group delay and 2 dB of HD3. The worst HD2 over the seeds sits 0.5 dB
+inside the specification's -50 dBc. The seeds draw the mismatch in device order, and the extracted
+netlist orders its devices differently from the schematic, so the two seed sets are different samples
+and the HD2 change is not yet separated from that.
