@@ -57,6 +57,6 @@ OUTN) for comparison.
 
 The extracted core carries about 130 fF on each MID net and 88 fF on each output, far more than the
 estimates, which shows as 9 ps of group delay and 2 dB of HD3. The worst HD2 over the seeds sits 0.5 dB
-inside the specification's -50 dBc. The seeds draw the mismatch in device order, and the extracted
-netlist orders its devices differently from the schematic, so the two seed sets are different samples
-and the HD2 change is not yet separated from that.
+inside the specification's -50 dBc. The extracted netlist names and orders its devices differently
+from the schematic, and we have not checked whether a seed gives a device the same mismatch in both,
+so the HD2 change is not yet separated from a change of sample.
