@@ -474,9 +474,6 @@ tap [expr {$tap2 - 0.6}] $tap2
 set yg2 [expr {$tap2 - 0.6 - 0.2 - 5.1}]
 channel g2 [expr {$yg2 - 4.4}] -$xbus $xbus {{TD 1.6} {ST 1.6}}
 gfrow ms $yg2 $g2units g2
-foreach j {1 15 17 31} {
-    set x1 [ux $j]
-}
 rect metal1 [expr {[ux 1] - 1.13}] [expr {$yg2 + 4.02}] [expr {[ux 15] + 1.13}] [expr {$yg2 + 4.43}]
 rect metal1 [expr {[ux 17] - 1.13}] [expr {$yg2 + 4.02}] [expr {[ux 31] + 1.13}] [expr {$yg2 + 4.43}]
 
@@ -550,7 +547,7 @@ foreach {s p} {-1 P 1 N} {
     set yr [resistor shunt rh[string tolower $p] $x $ctop]
     set yt [padstack $x [rtop shunt $yr] 1]
     rect metal4 [expr {$xin - 0.6}] [expr {$yt - 0.6}] [expr {$xin + 0.6}] $ybot(RB$p)
-    set yi [padstack $xin $ybot(RB$p) -1]
+    padstack $xin $ybot(RB$p) -1
     rect metal3 [expr {$xin - 0.6}] [expr {$yt - 0.6}] [expr {$x + 0.6}] [expr {$yt + 0.6}]
     via 3 [expr {$xin - 0.6}] [expr {$yt - 0.6}] [expr {$xin + 0.6}] [expr {$yt + 0.6}]
     tag IN$p metal4 [expr {$xin - 0.6}] [expr {$yt - 0.6}] [expr {$xin + 0.6}] [expr {$yt + 0.4}]
