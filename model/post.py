@@ -115,6 +115,60 @@ def hd(folder):
     return figures
 
 
+CORE_PROBES = ("i(vprobe_corep)", "i(vprobe_coren)")
+HALF_POWER_DB = 10 * np.log10(0.5)
+
+
+def bandwidth(frequency, response):
+    """Frequency where the gain first falls 3 dB below the sweep's first point, interpolated in log f and dB."""
+    frequency = np.real(np.asarray(frequency))
+    response = np.asarray(response)
+    if frequency.ndim != 1 or frequency.shape != response.shape or len(frequency) < 2:
+        raise MeasurementError("frequency and response must be equal one-dimensional arrays")
+    if not np.all(frequency > 0) or not np.all(np.diff(frequency) > 0):
+        raise MeasurementError("frequency must be positive and rise strictly")
+    magnitude = np.abs(response)
+    if not np.all(np.isfinite(magnitude)) or magnitude[0] == 0:
+        raise MeasurementError("the response is not finite or starts at zero")
+    gain = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    below = np.flatnonzero(gain < HALF_POWER_DB)
+    if not len(below):
+        raise MeasurementError(f"the gain does not fall 3 dB below its value at {frequency[0]:g} Hz within the sweep")
+    index = below[0]
+    share = (gain[index - 1] - HALF_POWER_DB) / (gain[index - 1] - gain[index])
+    return float(10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1])))
+
+
+def core(folder):
+    sweep, tone = plots_named(folder / "core_ac.raw", "AC", 2)
+    transfer = differential(sweep, *CORE_PROBES)
+    figures = {"bandwidth_ghz": bandwidth(sweep.scale, transfer) / 1e9,
+               "delay_ps": group_delay(sweep.scale, transfer) * 1e12}
+
+    # the tone and its harmonics: gain from the 1 V EMF, and the rest of the chain's transfer from the core current
+    if len(tone.scale) != 3 or not np.allclose(np.real(tone.scale), TONE * np.arange(1, 4)):
+        raise MeasurementError("the tone plot is not at 1.6, 3.2 and 4.8 GHz")
+    current, output = differential(tone, *CORE_PROBES), differential(tone)
+    rest = output / current
+    figures |= {"gain_dbms": 20 * np.log10(abs(current[0]) * 1e3), "chain_gain_db": 20 * np.log10(abs(output[0])),
+                "carry_db": 20 * np.log10(abs(rest[2] / rest[0]))}
+
+    plot = rawfile.read_plot(folder / "core_tran.raw", "Transient")
+    current_tones = tone_amplitudes(plot, differential(plot, *CORE_PROBES))
+    output_tones = tone_amplitudes(plot, differential(plot))
+    level = abs(output_tones[0])
+    if abs(level / OUTPUT_PEAK - 1) > 0.02:
+        raise MeasurementError(f"output fundamental {2 * level * 1e3:.1f} mVpp is not within 2 % of 400 mVpp")
+
+    # what is left of the output's third harmonic once the core's own, carried by the rest, is taken out
+    rest_third = output_tones[2] - current_tones[2] * rest[2]
+    figures |= {"hd3_dbc": harmonics.distortion_dbc(current_tones, 3),
+                "chain_hd3_dbc": harmonics.distortion_dbc(output_tones, 3),
+                "rest_hd3_dbc": 20 * np.log10(max(abs(rest_third), 1e-30) / level),
+                "current_ma": abs(current_tones[0]) * 1e3, "output_mvpp": 2 * level * 1e3}
+    return figures
+
+
 def vce(folder):
     terminals = _terminals(folder)
     plots = plots_named(folder / "vce_op.raw", "Operating", 8) + [rawfile.read_plot(folder / "vce_tran.raw", "Transient")]
@@ -187,7 +241,7 @@ def stability(folder):
     return {"dm_peak_db": dm_peak, "cm_peak_db": cm_peak, "dm_rin_min_ohm": dm_rin, "cm_rin_min_ohm": cm_rin}
 
 
-BENCHES = {"codes": codes, "noise": noise, "hd": hd, "vce": vce, "function": function, "stability": stability}
+BENCHES = {"codes": codes, "noise": noise, "hd": hd, "core": core, "vce": vce, "function": function, "stability": stability}
 
 
 def main(argv):
