@@ -6,6 +6,8 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 CELLS := bias ef_in gm gain_fixed core dac vga ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCKS := bias ef_in vga ef_out
+BLOCK_NETLISTS := $(BLOCKS:%=build/blocks/%.spice)
 BENCHES := ac codes hd noise power vce stability function
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -21,7 +23,7 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCK_NETLISTS)
 
 # Hierarchical cells are netlisted again whenever any schematic or symbol changes. xschem's exit code
 # is not an error count (it gives 10 for some clean netlists), so the netlist itself is checked.
@@ -30,6 +32,14 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc
 	@rm -f $@
 	cd build/xschem && { $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< || true; }
 	@grep -q "^\*\*\.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $< is missing or incomplete"; exit 1; }
+
+# The core's own configuration lists the core alone, so the testbench includes the other blocks as
+# plain subcircuits. xschem comments out a netlist's own .subckt and .ends lines, which are restored here,
+# and its closing .end goes.
+build/blocks/%.spice: build/xschem/%.spice
+	@mkdir -p build/blocks
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q "^\.subckt $* " $@ || { echo "$@ has no subcircuit $*"; exit 1; }
 
 characterise: setup
 	signoff sim signoff/emblin.toml $(BENCHES) --corner tt \

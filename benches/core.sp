@@ -6,6 +6,12 @@ vcc vcc 0 dc {vdd}
 .include include/reference.inc
 .include include/quantiser.inc
 
+* the blocks around the core, as plain subcircuits written by make from their schematics
+.include ../build/blocks/bias.spice
+.include ../build/blocks/ef_in.spice
+.include ../build/blocks/vga.spice
+.include ../build/blocks/ef_out.spice
+
 * the chain of the top level, with 0 V probes between the core outputs and the vga inputs
 xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_efout vcc 0 bias
 xin inp inn vcm bufp bufn ib_efin vcc 0 ef_in
