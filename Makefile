@@ -4,9 +4,9 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
-CELLS := bias ef_in gm gain_fixed core dac vga ef_out
+CELLS := bias ef_in gm gain_fixed core dac vga cascode ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := ac codes hd noise power vce stability function
+BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

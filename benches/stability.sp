@@ -8,8 +8,9 @@ vcc vcc 0 dc {vdd}
 .include include/quantiser.inc
 
 * the chain block by block, with a series probe in front of each block input (the + side faces the block)
-* and one between OUTP/OUTN and the quantiser that looks back into the output
-xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_efout vcc 0 bias
+* and one between OUTP/OUTN and the quantiser that looks back into the output. The core is split into its
+* gm and gain_fixed schematic cells here, so the gm to gain_fixed interface is probed on the schematics.
+xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout vcc 0 bias
 vprobe1p in_p inp dc 0 ac 0
 vprobe1n in_n inn dc 0 ac 0
 xin in_p in_n vcm buf_p buf_n ib_efin vcc 0 ef_in
@@ -22,11 +23,14 @@ xgf gf_p gf_n core_p core_n ib_gf vcc 0 gain_fixed
 vprobe4p vga_p core_p dc 0 ac 0
 vprobe4n vga_n core_n dc 0 ac 0
 xvga vga_p vga_n load_n load_p g2 g1 g0 ib_vga vcc 0 vga
-vprobe5p out_p load_p dc 0 ac 0
-vprobe5n out_n load_n dc 0 ac 0
+vprobe5p casc_p load_p dc 0 ac 0
+vprobe5n casc_n load_n dc 0 ac 0
+xcascode casc_p casc_n rload_p rload_n ib_cascode vcc 0 cascode
+vprobe6p out_p rload_p dc 0 ac 0
+vprobe6n out_n rload_n dc 0 ac 0
 xout out_p out_n outp outn ib_efout vcc 0 ef_out
-vprobe6p outp outp_q dc 0 ac 0
-vprobe6n outn outn_q dc 0 ac 0
+vprobe7p outp outp_q dc 0 ac 0
+vprobe7n outn outn_q dc 0 ac 0
 xload outp_q outn_q vcc 0 quantiser
 
 * wire loads as in the top level, and the core's own between gm and gain_fixed and on its outputs,
@@ -45,7 +49,7 @@ xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
 
 * the post step expects exactly this order: for code 0 then 7, the DM gain, the CM gain,
-* then DM and CM for probes 1 to 6
+* then DM and CM for probes 1 to 7
 .control
 set appendwrite
 foreach setting 0 7
@@ -59,15 +63,15 @@ foreach setting 0 7
   ac dec 20 10meg 100g
   write stability.raw v(outp) v(outn) v(in_p) v(in_n)
   alter @vsrcp[acmag] = 0
-  foreach probe 1 2 3 4 5 6
+  foreach probe 1 2 3 4 5 6 7
     alter @vprobe{$probe}p[acmag] = 0.5
     alter @vprobe{$probe}n[acmag] = -0.5
     ac dec 20 10meg 100g
-    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n)
+    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(casc_p) v(casc_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n) i(vprobe7p) i(vprobe7n)
     alter @vprobe{$probe}p[acmag] = 1
     alter @vprobe{$probe}n[acmag] = 1
     ac dec 20 10meg 100g
-    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n)
+    write stability.raw v(in_p) v(in_n) v(gm_p) v(gm_n) v(gf_p) v(gf_n) v(vga_p) v(vga_n) v(casc_p) v(casc_n) v(out_p) v(out_n) v(outp) v(outn) i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) i(vprobe6p) i(vprobe6n) i(vprobe7p) i(vprobe7n)
     alter @vprobe{$probe}p[acmag] = 0
     alter @vprobe{$probe}n[acmag] = 0
   end

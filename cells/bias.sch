@@ -10,10 +10,11 @@ C {opin.sym} -200 60 0 0 {name=p3 lab=IB_EFIN}
 C {opin.sym} -200 90 0 0 {name=p4 lab=IB_GM}
 C {opin.sym} -200 120 0 0 {name=p5 lab=IB_GF}
 C {opin.sym} -200 150 0 0 {name=p6 lab=IB_VGA}
-C {opin.sym} -200 180 0 0 {name=p7 lab=IB_EFOUT}
-C {iopin.sym} -200 210 0 0 {name=p8 lab=VCC}
-C {iopin.sym} -200 240 0 0 {name=p9 lab=GND}
-T {emblin bias: IREF mirror, block references, VCM} -200 310 0 0 0.25 0.25 {}
+C {opin.sym} -200 180 0 0 {name=p7 lab=IB_CASCODE}
+C {opin.sym} -200 210 0 0 {name=p10 lab=IB_EFOUT}
+C {iopin.sym} -200 240 0 0 {name=p8 lab=VCC}
+C {iopin.sym} -200 270 0 0 {name=p9 lab=GND}
+T {emblin bias: IREF mirror, block references, VCM} -200 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MREF[1:0] l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
@@ -43,15 +44,21 @@ C {lab_pin.sym} 1500 30 0 1 {name=l17 lab=IB_VGA}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=IREF}
 C {lab_pin.sym} 1500 -30 0 1 {name=l19 lab=VCC}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 lab=VCC}
-T {DAC reference, beside MEFOUT} 1530 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MEFOUT l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l21 lab=IB_EFOUT}
+T {DAC reference, beside MCASCODE} 1530 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MCASCODE l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 30 0 1 {name=l21 lab=IB_CASCODE}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=IREF}
 C {lab_pin.sym} 1820 -30 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VCC}
 T {Bleed reference. It must match MVGA,
 because the load DC is the difference
 of the two mirrored currents.} 1850 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 0 0 0 {name=MEFOUT l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 30 0 1 {name=l41 lab=IB_EFOUT}
+C {lab_pin.sym} 2100 0 0 0 {name=l42 lab=IREF}
+C {lab_pin.sym} 2140 -30 0 1 {name=l43 lab=VCC}
+C {lab_pin.sym} 2140 0 0 1 {name=l44 lab=VCC}
+T {100 uA unit, follower tails} 2170 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 240 0 0 {name=MCMREF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=cm_ref}
 C {lab_pin.sym} 180 240 0 0 {name=l26 lab=IREF}

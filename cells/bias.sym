@@ -29,9 +29,12 @@ T {IB_GF} 75 -7 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=IB_VGA dir=out}
 L 7 80 40 100 40 {}
 T {IB_VGA} 75 33 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=IB_EFOUT dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=IB_CASCODE dir=out}
 L 7 80 80 100 80 {}
-T {IB_EFOUT} 75 73 0 1 0.2 0.2 {}
+T {IB_CASCODE} 75 73 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=IB_EFOUT dir=out}
+L 7 80 120 100 120 {}
+T {IB_EFOUT} 75 113 0 1 0.2 0.2 {}
 B 5 -2.5 -182.5 2.5 -177.5 {name=VCC dir=inout}
 L 7 0 -180 0 -160 {}
 T {VCC} 5 -155 0 0 0.2 0.2 {}

@@ -6,6 +6,7 @@ from pathlib import Path
 from .harmonics import MeasurementError
 
 DEVICE = "npn13g2"
+LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = ("0", "gnd")
 
 
@@ -47,8 +48,9 @@ def read_subcircuits(texts):
     return circuits, top
 
 
-def npn_terminals(texts, top_instance):
-    """[(device path, collector net, emitter net)] for every npn13G2 under the named top-level instance."""
+def device_nets(texts, top_instance, models):
+    """[(device path, model, [nets])] for every instance of the given models under the named top-level instance."""
+    models = {model.lower() for model in models}
     circuits, top = read_subcircuits(texts)
     chosen = [entry for entry in top if entry[0] == top_instance.lower()]
     if not chosen:
@@ -59,8 +61,8 @@ def npn_terminals(texts, top_instance):
         nets = [mapping.get(node, "0" if node in GROUND else f"{prefix}.{node}" if prefix else node) for node in nodes]
         nets = ["0" if net in GROUND else net for net in nets]
         path = f"{prefix}.{name}" if prefix else name
-        if model == DEVICE:
-            found.append((path, nets[0], nets[2]))
+        if model in models:
+            found.append((path, model, nets))
             return
         if model not in circuits:
             return
@@ -74,8 +76,23 @@ def npn_terminals(texts, top_instance):
     for name, nodes, model in chosen:
         walk(name, nodes, model, "", {})
     if not found:
-        raise MeasurementError(f"no npn13G2 under {top_instance}")
+        raise MeasurementError(f"no {' or '.join(sorted(models))} under {top_instance}")
     return found
+
+
+def npn_terminals(texts, top_instance):
+    """[(device path, collector net, emitter net)] for every npn13G2 under the named top-level instance."""
+    return [(path, nets[0], nets[2]) for path, _, nets in device_nets(texts, top_instance, [DEVICE])]
+
+
+def npn_junctions(texts, top_instance):
+    """[(device path, collector net, base net, emitter net)] for every npn13G2 under the named top-level instance."""
+    return [(path, *nets[:3]) for path, _, nets in device_nets(texts, top_instance, [DEVICE])]
+
+
+def lv_mos_terminals(texts, top_instance):
+    """[(device path, drain net, gate net, source net)] for every lv MOS under the named top-level instance."""
+    return [(path, *nets[:3]) for path, _, nets in device_nets(texts, top_instance, LV_MOS)]
 
 
 def read_texts(*paths):

@@ -77,6 +77,16 @@ def _terminals(folder):
     return netlist.npn_terminals(texts, "xdut")
 
 
+def _junctions(folder):
+    texts = netlist.read_texts(folder / "run.sp", folder / "cells.spice")
+    return netlist.npn_junctions(texts, "xdut")
+
+
+def _lv_mos(folder):
+    texts = netlist.read_texts(folder / "run.sp", folder / "cells.spice")
+    return netlist.lv_mos_terminals(texts, "xdut")
+
+
 def largest_vce(plots, terminals):
     """Largest collector-emitter voltage over every device and every point of every plot."""
     worst = -np.inf
@@ -84,6 +94,26 @@ def largest_vce(plots, terminals):
         for _, collector, emitter in terminals:
             worst = max(worst, float(np.max(_node(plot, collector) - _node(plot, emitter))))
     return worst
+
+
+def smallest_vcb(plots, junctions):
+    """Smallest collector-base voltage over every device and every point; negative is forward bias."""
+    worst = np.inf
+    for plot in plots:
+        for _, collector, base, _ in junctions:
+            worst = min(worst, float(np.min(_node(plot, collector) - _node(plot, base))))
+    return worst
+
+
+def largest_mos_voltages(plots, terminals):
+    """Largest abs(Vds) and abs(Vgs) over every device and every point, for NMOS and PMOS alike."""
+    drain_source, gate_source = -np.inf, -np.inf
+    for plot in plots:
+        for _, drain, gate, source in terminals:
+            source_voltage = _node(plot, source)
+            drain_source = max(drain_source, float(np.max(np.abs(_node(plot, drain) - source_voltage))))
+            gate_source = max(gate_source, float(np.max(np.abs(_node(plot, gate) - source_voltage))))
+    return drain_source, gate_source
 
 
 def _node(plot, name):
@@ -108,8 +138,9 @@ def hd(folder):
     figures = {"hd3_dbc": harmonics.distortion_dbc(amplitudes, 3), "hd2_dbc": harmonics.distortion_dbc(amplitudes, 2),
                "output_mvpp": 2 * level * 1e3}
     figures["vce_max_v"] = largest_vce([plot], _terminals(folder))
-    supply = _node(plot, "vcc")
-    figures["bleed_vsd_min_v"] = float(min(np.min(supply - _node(plot, f"xdut.{side}")) for side in ("loadp", "loadn")))
+    figures["vcb_min_v"] = smallest_vcb([plot], _junctions(folder))
+    figures["bleed_vsd_min_v"] = float(min(np.min(_node(plot, f"xdut.xcascode.bleed_source_{side}") - _node(plot, f"xdut.load{side}"))
+                                           for side in ("p", "n")))
     # all node voltages over 16 cycles come to about 50 MB a run, so the file goes once it is read
     (folder / "hd.raw").unlink()
     return figures
@@ -118,7 +149,35 @@ def hd(folder):
 def vce(folder):
     terminals = _terminals(folder)
     plots = plots_named(folder / "vce_op.raw", "Operating", 8) + [rawfile.read_plot(folder / "vce_tran.raw", "Transient")]
-    return {"vce_max_v": largest_vce(plots, terminals), "npn_count": len(terminals)}
+    drain_source, gate_source = largest_mos_voltages(plots, _lv_mos(folder))
+    return {"vce_max_v": largest_vce(plots, terminals), "npn_count": len(terminals),
+            "vcb_min_v": smallest_vcb(plots, _junctions(folder)),
+            "lv_mos_vds_max_v": drain_source, "lv_mos_vgs_max_v": gate_source}
+
+
+SUPPLY_SHARE = 0.9
+
+
+def supply_settled_from(time, supply, share=SUPPLY_SHARE):
+    """Index of the first point where the supply has passed the given share of its final value."""
+    final = supply[-1]
+    tail = supply[time >= 0.9 * time[-1]]
+    if final <= 0 or np.max(np.abs(tail - final)) > 0.01 * final:
+        raise MeasurementError("the supply has not settled by the end of the run")
+    return int(np.argmax(supply >= share * final))
+
+
+def startup(folder):
+    plot = rawfile.read_plot(folder / "startup.raw", "Transient")
+    time = np.real(plot.scale)
+    start = supply_settled_from(time, _node(plot, "vcc"))
+    worst, when = -np.inf, None
+    for _, collector, emitter in _terminals(folder):
+        vce_after = (_node(plot, collector) - _node(plot, emitter))[start:]
+        index = int(np.argmax(vce_after))
+        if vce_after[index] > worst:
+            worst, when = float(vce_after[index]), time[start + index]
+    return {"vce_max_v": worst, "vce_max_time_us": when * 1e6, "supply_90_time_us": time[start] * 1e6}
 
 
 FUNCTION_CYCLES = 8
@@ -147,11 +206,12 @@ def function(folder):
     return figures | {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
 
 
-PROBES = [("in_p", "in_n"), ("gm_p", "gm_n"), ("gf_p", "gf_n"), ("vga_p", "vga_n"), ("out_p", "out_n"), ("outp", "outn")]
+PROBES = [("in_p", "in_n"), ("gm_p", "gm_n"), ("gf_p", "gf_n"), ("vga_p", "vga_n"), ("casc_p", "casc_n"), ("out_p", "out_n"),
+          ("outp", "outn")]
 
 
 def probe_impedances(plot, index):
-    """DM and CM impedance looking into the + side of series probe index (1 to 6)."""
+    """DM and CM impedance looking into the + side of series probe index (1 to 7)."""
     plus, minus = PROBES[index - 1]
     voltage_p, voltage_n = plot[f"v({plus})"], plot[f"v({minus})"]
     current_p, current_n = -plot[f"i(vprobe{index}p)"], -plot[f"i(vprobe{index}n)"]
@@ -173,21 +233,23 @@ def peaking_db(response):
 
 
 def stability(folder):
-    plots = plots_named(folder / "stability.raw", "AC", 28)
+    per_setting = 2 + 2 * len(PROBES)
+    plots = plots_named(folder / "stability.raw", "AC", 2 * per_setting)
     dm_peak, cm_peak, dm_rin, cm_rin = -np.inf, -np.inf, np.inf, np.inf
     for setting in range(2):
-        group = plots[14 * setting:14 * (setting + 1)]
+        group = plots[per_setting * setting:per_setting * (setting + 1)]
         dm_peak = max(dm_peak, peaking_db(differential(group[0])))
         cm_in = (group[1]["v(in_p)"] + group[1]["v(in_n)"]) / 2
         cm_out = (group[1]["v(outp)"] + group[1]["v(outn)"]) / 2
         cm_peak = max(cm_peak, float(np.max(20 * np.log10(np.abs(cm_out / cm_in)))))
-        for index in range(1, 7):
+        for index in range(1, len(PROBES) + 1):
             dm_rin = min(dm_rin, float(np.min(dm_impedance(*probe_impedances(group[2 * index], index)).real)))
             cm_rin = min(cm_rin, float(np.min(cm_impedance(*probe_impedances(group[2 * index + 1], index)).real)))
     return {"dm_peak_db": dm_peak, "cm_peak_db": cm_peak, "dm_rin_min_ohm": dm_rin, "cm_rin_min_ohm": cm_rin}
 
 
-BENCHES = {"codes": codes, "noise": noise, "hd": hd, "vce": vce, "function": function, "stability": stability}
+BENCHES = {"codes": codes, "noise": noise, "hd": hd, "vce": vce, "function": function, "stability": stability,
+           "startup": startup}
 
 
 def main(argv):

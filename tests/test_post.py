@@ -64,9 +64,11 @@ def _transient(path, output_peak, hd3_dbc=-65.0, cycles=32):
     time = np.arange(cycles * 256 + 1) / (256 * post.TONE)
     phase = 2 * np.pi * post.TONE * time
     output = output_peak * (np.cos(phase) + 10 ** (hd3_dbc / 20) * np.cos(3 * phase))
-    names = ["time", "v(outp)", "v(outn)", "vcc", "xdut.loadp", "xdut.loadn", "xdut.c1", "xdut.e1"]
+    names = ["time", "v(outp)", "v(outn)", "vcc", "xdut.loadp", "xdut.loadn", "xdut.c1", "xdut.e1", "xdut.b1",
+             "xdut.xcascode.bleed_source_p", "xdut.xcascode.bleed_source_n"]
     data = np.column_stack([time, output / 2, -output / 2, np.full_like(time, 2.5), 1.9 + output / 2,
-                            1.9 - output / 2, 1.2 + output, np.full_like(time, 0.1)])
+                            1.9 - output / 2, 1.2 + output, np.full_like(time, 0.1), np.full_like(time, 1.5),
+                            np.full_like(time, 2.2), np.full_like(time, 2.2)])
     write_raw(path / "hd.raw", "Transient Analysis", names, data)
     (path / "run.sp").write_text("* run\nxdut a b emblin\n.end\n")
     (path / "cells.spice").write_text(".subckt emblin A B\nxq1 c1 b1 e1 0 npn13G2 Nx=1\n.ends\n")
@@ -78,7 +80,8 @@ def test_hd_known_answer_and_level_check(tmp_path):
     assert figures["hd3_dbc"] == pytest.approx(-65, abs=0.1)
     assert figures["hd2_dbc"] < -150
     assert figures["vce_max_v"] == pytest.approx(1.1 + 0.2 * (1 + 10 ** (-65 / 20)), abs=2e-3)
-    assert figures["bleed_vsd_min_v"] == pytest.approx(0.5, abs=2e-3)
+    assert figures["bleed_vsd_min_v"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["vcb_min_v"] == pytest.approx(1.2 - 0.2 * (1 + 10 ** (-65 / 20)) - 1.5, abs=2e-3)
     _transient(tmp_path, 0.21)
     with pytest.raises(MeasurementError, match="within 2 %"):
         post.hd(tmp_path)
@@ -112,3 +115,108 @@ def test_code_timing_must_be_given():
     assert post.code_timing(".param ramp=1n settle=140n dwell=6.25n") == pytest.approx((140e-9, 6.25e-9))
     with pytest.raises(MeasurementError, match="settle and dwell"):
         post.code_timing(".param ramp=1n dwell=6.25n")
+
+
+def _plot(names, columns, name="Transient Analysis"):
+    from model.rawfile import Plot
+    return Plot("test", name, "real", names, np.column_stack(columns))
+
+
+def test_smallest_vcb_in_both_orders():
+    time = np.linspace(0, 1e-9, 11)
+    swing = 0.1 * np.sin(2 * np.pi * 1e9 * time)
+    plot = _plot(["time", "c1", "b1", "c2", "b2"],
+                 [time, 1.6 + swing, np.full_like(time, 1.7), np.full_like(time, 1.2), np.full_like(time, 1.0)])
+    forward = ("q1", "c1", "b1", "e1")
+    reverse = ("q2", "c2", "b2", "e2")
+    expected = 1.6 - 0.1 * np.max(np.sin(2 * np.pi * 1e9 * time)) - 1.7
+    assert post.smallest_vcb([plot], [forward, reverse]) == pytest.approx(expected)
+    assert post.smallest_vcb([plot], [reverse, forward]) == pytest.approx(expected)
+    assert post.smallest_vcb([plot], [reverse]) == pytest.approx(0.2)
+
+
+def test_largest_mos_voltages_take_magnitudes():
+    time = np.array([0.0, 1.0])
+    plot = _plot(["time", "vcc", "dn", "gn", "dp", "gp"],
+                 [time, [2.5, 2.5], [0.8, 1.05], [0.5, 0.5], [1.6, 1.6], [1.4, 1.38]])
+    nmos = ("mn", "dn", "gn", "0")
+    pmos = ("mp", "dp", "gp", "vcc")
+    assert post.largest_mos_voltages([plot], [nmos, pmos]) == pytest.approx((1.05, 1.12))
+    assert post.largest_mos_voltages([plot], [pmos, nmos]) == pytest.approx((1.05, 1.12))
+    assert post.largest_mos_voltages([plot], [pmos]) == pytest.approx((0.9, 1.12))
+    with pytest.raises(MeasurementError, match="node absent"):
+        post.largest_mos_voltages([plot], [("mx", "absent", "gn", "0")])
+
+
+def _vce_case(path, pmos_drain=1.6):
+    (path / "run.sp").write_text("* run\nxdut a b vcc emblin\n.end\n")
+    (path / "cells.spice").write_text(".subckt emblin A B VCC\nxq1 c1 b1 e1 0 npn13G2 Nx=1\n"
+                                      "xm1 dp gp VCC VCC sg13_lv_pmos w=1u l=0.5u\n"
+                                      "xm2 c1 gp VCC VCC sg13_hv_pmos w=1u l=0.5u\n.ends\n")
+    names = ["time", "vcc", "xdut.c1", "xdut.b1", "xdut.e1", "xdut.dp", "xdut.gp"]
+    blob = b""
+    for code in range(8):
+        write_raw(path / "vce_op.raw", "Operating Point", names, [[0, 2.5, 1.5 + 0.01 * code, 1.7, 0.9, pmos_drain, 1.4]])
+        blob += (path / "vce_op.raw").read_bytes()
+    (path / "vce_op.raw").write_bytes(blob)
+    time = np.linspace(0, 1e-9, 5)
+    write_raw(path / "vce_tran.raw", "Transient Analysis", names,
+              np.column_stack([time, np.full_like(time, 2.5), [1.5, 1.7, 1.5, 1.3, 1.5], np.full_like(time, 1.7),
+                               np.full_like(time, 0.9), np.full_like(time, pmos_drain), np.full_like(time, 1.4)]))
+
+
+def test_vce_figures_from_synthetic_runs(tmp_path):
+    _vce_case(tmp_path)
+    figures = post.vce(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(0.8)
+    assert figures["vcb_min_v"] == pytest.approx(-0.4)
+    # the hv PMOS is left out, so its larger voltages do not count
+    assert figures["lv_mos_vds_max_v"] == pytest.approx(0.9)
+    assert figures["lv_mos_vgs_max_v"] == pytest.approx(1.1)
+    assert figures["npn_count"] == 1
+
+
+def test_vce_with_a_garbled_raw_fails(tmp_path):
+    _vce_case(tmp_path)
+    blob = (tmp_path / "vce_tran.raw").read_bytes()
+    (tmp_path / "vce_tran.raw").write_bytes(blob.replace(b"No. Points: 5", b"No. Points: x"))
+    assert post.main(["vce", str(tmp_path)]) == 1
+    (tmp_path / "vce_tran.raw").unlink()
+    assert post.main(["vce", str(tmp_path)]) == 1
+
+
+def _startup_case(path, early=2.0, late=(1.2, 1.3), end=3e-6):
+    (path / "run.sp").write_text("* run\nxdut vcc emblin\n.end\n")
+    (path / "cells.spice").write_text(".subckt emblin VCC\nxq1 c1 b1 e1 0 npn13G2 Nx=1\n"
+                                      "xq2 c2 b2 e2 0 npn13G2 Nx=1\n.ends\n")
+    time = np.arange(int(round(end / 1e-8)) + 1) * 1e-8
+    supply = 2.5 * np.clip(time / 1e-6, 0, 1)
+    vce_one, vce_two = np.full_like(time, 0.9), np.full_like(time, 0.8)
+    vce_one[50] = early
+    vce_one[150:151] = late[0]
+    vce_two[200:201] = late[1]
+    zero = np.zeros_like(time)
+    names = ["time", "vcc", "xdut.c1", "xdut.e1", "xdut.c2", "xdut.e2"]
+    write_raw(path / "startup.raw", "Transient Analysis", names, np.column_stack([time, supply, vce_one, zero, vce_two, zero]))
+
+
+def test_startup_ignores_the_ramp_and_picks_the_worst_device(tmp_path):
+    _startup_case(tmp_path)
+    figures = post.startup(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.3)
+    assert figures["vce_max_time_us"] == pytest.approx(2.0)
+    assert figures["supply_90_time_us"] == pytest.approx(0.9, abs=0.011)
+    _startup_case(tmp_path, late=(1.3, 1.2))
+    figures = post.startup(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.3)
+    assert figures["vce_max_time_us"] == pytest.approx(1.5)
+
+
+def test_startup_needs_a_settled_supply_and_a_whole_file(tmp_path):
+    _startup_case(tmp_path, end=1.05e-6)
+    with pytest.raises(MeasurementError, match="not settled"):
+        post.startup(tmp_path)
+    _startup_case(tmp_path)
+    blob = (tmp_path / "startup.raw").read_bytes()
+    (tmp_path / "startup.raw").write_bytes(blob[:-100])
+    assert post.main(["startup", str(tmp_path)]) == 1

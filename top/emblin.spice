@@ -1,13 +1,14 @@
 * emblin IF amplifier chain
 .subckt emblin INP INN OUTP OUTN G2 G1 G0 IREF VCC GND
-xbias IREF vcm ib_efin ib_gm ib_gf ib_vga ib_efout VCC GND bias
+xbias IREF vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout VCC GND bias
 xin INP INN vcm bufp bufn ib_efin VCC GND ef_in
 xcore bufp bufn corep coren ib_gm ib_gf VCC GND core
 * crossed so that OUTP is in phase with INP
 xvga corep coren loadn loadp G2 G1 G0 ib_vga VCC GND vga
-xout loadp loadn OUTP OUTN ib_efout VCC GND ef_out
+xcascode loadp loadn rloadp rloadn ib_cascode VCC GND cascode
+xout rloadp rloadn OUTP OUTN ib_efout VCC GND ef_out
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks; the R_L node carries its own in ef_out
 xwire_bufp bufp GND cparasitic C=15f
 xwire_bufn bufn GND cparasitic C=15f
 xwire_corep corep GND cparasitic C=20f

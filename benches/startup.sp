@@ -1,0 +1,26 @@
+* emblin startup: supply ramp of 1 us with no tone, largest npn13G2 Vce once VCC has passed 90 %
+.include include/defaults.inc
+* The input pins self-bias through about 3 kohm, so their coupling must charge within the ramp. 20 pF does
+* (ten times an on-chip coupling capacitor); the 2 nF of the other testbenches would take about 30 us.
+.param ramp=1u src_couple=20p
+.include include/source.inc
+vcc vcc 0 pwl(0 0 {ramp} {vdd})
+.include include/reference.inc
+.include ../top/emblin.spice
+.include include/quantiser.inc
+xdut inp inn outp outn g2 g1 g0 iref vcc 0 emblin
+xload outp outn vcc 0 quantiser
+
+* gain pins at the top code, from the same supply
+rcode2 vcc g2 1k
+rcode1 vcc g1 1k
+rcode0 vcc g0 1k
+
+* gear integration, because the default stops with "timestep too small" in the vga pair near 0.7 us
+.options method=gear
+
+.control
+tran 2n 3u 0 5n
+write startup.raw
+.endc
+.end
