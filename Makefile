@@ -56,8 +56,12 @@ crossings: setup
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
+# the 20 mismatch seeds of the hd testbench: slow and cold_high for Vce, fast and fast_low for the
+# forward-biased vga pair and cascode (one corner alone with, for example, SEED_CORNERS=fast)
+SEED_CORNERS := slow,cold_high,fast,fast_low
+
 vce-seeds: setup
-	signoff sim signoff/emblin.toml hd --corner slow,cold_high \
+	signoff sim benches/crossings.toml hd --corner $(SEED_CORNERS) $(if $(JOBS),-j $(JOBS)) \
 	  --out build/signoff/vce-seeds > build/vce-seeds.log 2>&1; status=$$?; cat build/vce-seeds.log; exit $$status
 
 clean:
