@@ -16,8 +16,9 @@ rcode2 vcc g2 1k
 rcode1 vcc g1 1k
 rcode0 vcc g0 1k
 
-* gear integration, because the default stops with "timestep too small" in the vga pair near 0.7 us
-.options method=gear
+* gear integration and a tight reltol, because the defaults stop with "timestep too small" in the vga pair or the
+* output followers near 0.7 us, as the chain turns on
+.options method=gear reltol=1e-4
 
 .control
 tran 2n 3u 0 5n
