@@ -125,7 +125,78 @@ these places. Each has a note in notes/ with its numbers.
 - R2 and R3: the lv PMOS bleed showed about 67 fF/mA and the vga about 150 fF on each output, so the load
   pole fell near 1.2 GHz and the gain to 18.6 dB. ef_out now has a common-base cascode with the bleed on its
   emitters, R_L is 300 ohm and the gm degeneration is 43 ohm, which gives 22.4 to 24.2 dB over the corners.
+  The cascode has since become a cell of its own (R13 below).
 - R10: the DAC steers identical switched units, and a 10 ohm resistor per unit changed the common-mode
   current gain by less than 0.1 dB, so the units have none. The stability testbench covers the row.
 - R11: the gm base resistors are 100 ohm, the low end of the range, because they were the largest noise
   source of the core.
+
+Review of the built chain
+-------------------------
+
+The chain as first built put a common-base cascode between the vga collectors and the resistor loads, with
+the lv PMOS bleed on the cascode emitters. That changed the architecture, so the built chain was reviewed
+once more from its netlists, testbenches, records and notes, and the cases below were checked by simulating
+the sign-off testbenches at tt, slow, fast and cold_high (operating points, a series probe, and the function
+testbench rerun with every node saved). Every figure here comes from the schematics, and the runs that made
+them are named in doc/records.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R13
+     - The stability testbench no longer reached the output follower's input, the case the stability rows
+       exist for. Seen through its 300 ohm base resistor the follower alone is at -6.5 kohm DM at 1.6 GHz
+       (tt), and the R_L node is positive (at least 133 ohm DM and 30 ohm CM) only because R_L is in
+       parallel. With R_L at 850 ohm or more the node turns negative near 7 GHz and every row still passes.
+     - costs coverage
+     - ef_out is split into two leaf cells: cascode (the common-base cascode, the bleeds and their bias)
+       and ef_out (R_L, base resistors and followers, the architecture's R_L and follower I to V block),
+       each with its own 100 uA reference. The top level joins them, and the stability testbench probes
+       the R_L node from the cascode collectors in DM and CM as one more interface of rin_dm and rin_cm.
+       We split the cell rather than bring the node out as two extra ports strapped at the top level,
+       because such a cell only works when wired outside itself and hides the interface from layout.
+     - stability testbench, rin_dm and rin_cm at every corner (probe 6)
+   * - R14
+     - The lv PMOS bleed ran above its 1.2 V rating, since its Vsd is the cascode base drop plus a Vbe
+       and rises cold: 1.19 V at tt, 1.27 V at slow and 1.21 V at cold_high. No figure printed the lv
+       MOS voltages.
+     - costs margin (device reliability)
+     - 130 ohm source resistors on the bleeds (0.3 V) and 1.52 kohm on their reference, each lv PMOS in
+       its own n-well tied to its source, and the reference's gate taken 0.2 V below its drain so that
+       its Vsd follows the bleeds'. At the top code's operating point the bleed Vsd is now 0.82 to 0.94 V
+       over the locked corners, and the degeneration takes about a third off its noise current.
+     - vce testbench, lv_mos_vds_max_v and lv_mos_vgs_max_v, recorded at every corner
+   * - R15
+     - The vga pair and the cascode are forward biased base to collector: the vga pair at -0.40 V (tt)
+       and -0.38 V (fast), the cascode at -0.16 V at DC and -0.25 V at the trough. Their sum is
+       Vbe_d - Vbe_c - V_DC, so no cascode base level puts both at -0.2 V or above. Mismatch had never
+       been run at fast.
+     - costs margin
+     - None. Lowering the vga diode node moves the forward bias into the gain_fixed pair and cost 0.3 to
+       0.8 dB of HD3 at fast and 1.6 dB at tt, and a lower V_DC costs cascode current or gain. An ideal
+       level shift that puts every junction at -0.21 V or above gains only 0.5 to 0.9 dB of HD3 at fast
+       and moves HD2 by less than 0.5 dB over the 20 seeds, so the forward bias stays. At fast and
+       fast_low every seed converges (with rshunt at 1e8) and meets the HD2 limit, the worst at -51.3 dBc.
+     - vce and hd testbenches, vcb_min_v; ``make vce-seeds`` at slow, cold_high, fast and fast_low
+   * - R16
+     - Start-up. In the first 10 ns after the function testbench's 1 ns supply ramp, while the bias was
+       still starting, the ef_in followers reached a Vce of 2.6 V, gm 1.9 V and the cascode 1.7 V at
+       cold_high. No figure covered start-up.
+     - device safety, unverified at a realistic ramp
+     - A start-up testbench with a 1 us supply ramp and no tone prints the largest npn Vce once VCC has
+       passed 90 %, which is 1.17 V at most over the locked corners. It holds only if the input coupling
+       charges through the pins' 3 kohm within the ramp (20 pF does, 200 pF does not). With the 2 nF that
+       the other testbenches use for their 10 MHz reference, the ef_in followers carry their current at
+       1.5 to 2.4 V of Vce for about 8 us, so the driver's coupling is a condition of the chain.
+     - startup testbench, vce_max_v recorded at every corner
+
+The review also found the gain at slow (24.2 dB) 1.8 dB under the 26 dB limit, short of the plan's 2 dB of
+margin. It is left for the extracted core to settle. The repairs moved the top-code gain by 0.03 dB or less
+at every corner (24.22 dB at slow).

@@ -8,9 +8,9 @@ degenerated transconductor, two Gilbert gain cells scale that current, and the o
 into a voltage.
 
 ```
- INP/INN      ef_in        gm            gain_fixed      vga             ef_out           OUTP/OUTN
- 200 ohm ---> follower --> degenerated -> diodes + pair -> diodes + pair -> R_L + bleed --> quantiser
- (AC coupled) V->V         pair V->I      I->I, N1 = 2    I->I, N2(code)  + follower I->V  hv PMOS pair, 2 x 200 fF
+ INP/INN      ef_in        gm            gain_fixed      vga             cascode          ef_out           OUTP/OUTN
+ 200 ohm ---> follower --> degenerated -> diodes + pair -> diodes + pair -> common base --> R_L            --> quantiser
+ (AC coupled) V->V         pair V->I      I->I, N1 = 2    I->I, N2(code)  + bleed, I->I    + follower I->V  hv PMOS pair, 2 x 200 fF
                            \________ core ______________/        ^ DAC 8 mA, G2..G0
  IREF 200 uA --> bias --> one 100 uA reference per block, VCM_IN = VCC - 0.1 V
 ```
@@ -18,31 +18,32 @@ into a voltage.
 ## Results at typical
 
 Every figure below comes from the schematics (no block is drawn yet), simulated by
-`signoff run signoff/emblin.toml` on commit 00397ac at the tt corner (2.5 V, 27 C), except where a row
-names its corners. The limits are the specification's.
+`signoff run signoff/emblin.toml` on commit 9eea13f at the tt corner (2.5 V, 27 C), except where a row
+names its corners or another run. The limits are the specification's.
 
 | figure | value | limit |
 |---|---|---|
-| differential gain at 1.6 GHz, top code | 23.5 dB (22.4 to 24.2 dB over tt, slow, fast, cold_high) | 20 to 26 dB |
+| differential gain at 1.6 GHz, top code | 23.4 dB (22.3 to 24.2 dB over tt, slow, fast, cold_high) | 20 to 26 dB |
 | gain span over the eight codes | 5.7 dB (5.3 dB at cold_high) | at least 3 dB |
 | smallest step between codes | 0.56 dB (0.51 dB at cold_high) | at least 0 dB, monotonic |
-| HD3 at 400 mVpp out, top code | -68.4 dBc (-65.4 dBc at fast) | at most -60 dBc (-70 dBc stretch at tt) |
-| HD2 over 20 mismatch seeds | -57.2 dBc worst, -64.0 dBc median | at most -50 dBc |
+| HD3 at 400 mVpp out, top code | -68.2 dBc (-65.1 dBc at fast) | at most -60 dBc (-70 dBc stretch at tt) |
+| HD2 over 20 mismatch seeds | -53.9 dBc worst, -64.7 dBc median (-51.3 dBc worst at fast_low, `make vce-seeds`) | at most -50 dBc |
 | group delay at 1.6 GHz, worst code | 54 ps (61 ps at slow) | at most 120 ps |
 | noise figure, 200 ohm source at 290 K, worst code | 9.5 dB (9.9 dB at fast) | at most 12 dB |
-| supply power, top code | 69.0 mW | at most 90 mW |
+| supply power, top code | 69.3 mW | at most 90 mW |
 | largest npn13G2 Vce | 1.10 V (1.15 V at slow) | at most 1.5 V |
 | DM gain peaking, codes 0 and 7 | 0.16 dB | at most 1 dB |
-| CM gain, input pins to output pins | -19.9 dB | at most 1 dB |
-| lowest real part into any block input or back into the output, DM / CM | 4.9 / 1.2 ohm | above 0 |
+| CM gain, input pins to output pins | -19.8 dB | at most 1 dB |
+| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.9 / 1.2 ohm | above 0 |
 | gain from a supply ramp, transient FFT | 23.4 dB, and all 7 code steps rise | 20 to 26 dB, 7 steps |
 | quantiser load at OUTP (ac testbench) | 218 fF | |
+| smallest npn13G2 Vcb (vce testbench) | -0.40 V (vga pair, -0.38 V at fast) | |
+| largest lv MOS abs(Vds) and abs(Vgs) (vce testbench) | 0.92 and 1.12 V (1.04 V Vds at fast) | |
+| largest npn13G2 Vce once VCC has passed 90 % of a 1 us ramp (startup testbench, `signoff sim`) | 1.10 V (1.17 V at slow) | |
 
-The stability rows come from a later `signoff sim signoff/emblin.toml stability` on the same circuits,
-after the stability testbench was given the core's own wire loads, which it had left out.
-
-The stretch target of -70 dBc HD3 at typical is missed by 1.6 dB. The behavioural model, the drawn core and
-the datasheet are not built yet, and signoff/pending lists them.
+The stretch target of -70 dBc HD3 at typical is missed by 1.8 dB. The behavioural model, the drawn core and
+the datasheet are not built yet, and signoff/pending lists them. doc/records.md gives every corner of the
+unlocked figures and the seed sweeps.
 
 ## Commands
 
@@ -50,6 +51,8 @@ the datasheet are not built yet, and signoff/pending lists them.
 |---|---|
 | `make` | sets up the Python environment (build/venv), netlists the schematics into build/xschem and characterises the chain at typical with `signoff sim`, printing every figure of every testbench |
 | `make test` | runs the measurement code's pytest cases, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make crossings` | runs the shortest testbenches at the corners that the specification's ranges allow beyond the locked four (benches/crossings.toml) |
+| `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
 
 CI (`.ci/run`) installs what the build needs and runs `make test`.
 
@@ -78,6 +81,12 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
   with the quantiser model (an sg13_hv_pmos pair with a 200 uA mirror tail, 2 kohm drains and 200 fF of
   cap_cmim on each gate), sink 200 uA from IREF with 1 Mohm in parallel, and drive the gain pins through
   1 kohm.
+- The testbenches that start from a supply ramp couple the source through less, because the input pins
+  self-bias through about 3 kohm and 2 nF would take some 30 us to charge: 2 pF in the function testbench
+  and 20 pF in the start-up testbench. The chain's start-up needs the driver's coupling to charge within
+  the supply ramp (20 pF does for a 1 us ramp, 200 pF does not).
+- Every simulation has `rshunt=1e8` (10 nA at 1 V from every node to ground), which the mismatch seeds at
+  fast need for their operating point.
 - Gain is taken from the source EMF to OUTP - OUTN. The noise figure is taken against the source's
   200 ohm at 290 K whatever the corner temperature; the source resistors are noiseless in `.noise` and
   their noise is added back in the post step.
@@ -86,7 +95,7 @@ CI (`.ci/run`) installs what the build needs and runs `make test`.
 
 | folder | contents |
 |---|---|
-| cells/ | one xschem schematic and symbol per block: bias, ef_in, gm, gain_fixed, core (gm and gain_fixed), vga, dac, ef_out |
+| cells/ | one xschem schematic and symbol per block: bias, ef_in, gm, gain_fixed, core (gm and gain_fixed), vga, dac, cascode, ef_out |
 | top/emblin.spice | the top subcircuit `emblin INP INN OUTP OUTN G2 G1 G0 IREF VCC GND` |
 | benches/ | plain ngspice testbenches and their shared includes (source, quantiser load, reference, gain pins) |
 | model/ | the raw-file reader, the harmonic extractor and the post steps of the testbenches |

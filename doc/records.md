@@ -1,7 +1,8 @@
 # Records outside CI
 
-These runs are too long for CI or cover corners that the locked rows do not name. They were made on the
-schematics of commit 00397ac. Failures would be listed here too; none of these runs missed a limit.
+These runs are too long for CI or cover corners that the locked rows do not name, and every one is on the
+schematics. The first two sections were made on commit 00397ac, before the cascode cell was split out of
+ef_out, and the later ones name their own commit. Failures are listed here too.
 
 ## Crossings of the specification's ranges
 
@@ -32,3 +33,50 @@ largest Vce is expected.
 |---|---|---|---|---|
 | slow | 1.208 V | 1.247 V | -58.5 dBc | -70.7 to -68.9 dBc |
 | cold_high | 1.198 V | 1.193 V | -58.0 dBc | -68.4 to -66.6 dBc |
+
+## The repaired chain at the locked corners
+
+`signoff run signoff/emblin.toml -j 3` on commit 9eea13f ended SIGNOFF OPEN with only model_hd3 and hd3_model
+open, both in signoff/pending. Its vce testbench also prints the figures below, which no row judges. The
+start-up testbench has no row either, so `signoff run` leaves it out; its column comes from
+`signoff sim benches/crossings.toml startup` on commit d507541 at the eight corners of that file.
+
+| corner | smallest npn Vcb | largest lv MOS abs(Vds) | largest lv MOS abs(Vgs) | largest npn Vce after VCC passes 90 % |
+|---|---|---|---|---|
+| tt | -0.405 V | 0.916 V | 1.118 V | 1.101 V |
+| slow | -0.428 V | 0.945 V | 1.124 V | 1.169 V |
+| fast | -0.382 V | 1.039 V | 1.096 V | 1.017 V |
+| cold_high | -0.376 V | 0.942 V | 1.087 V | 1.133 V |
+| fast_low | | | | 0.998 V |
+| slow_high | | | | 1.193 V |
+| slow_passives_fast | | | | 1.112 V |
+| fast_passives_slow | | | | 1.079 V |
+
+The smallest Vcb is the vga pair's at DC (the forward bias that notes/cascode-forward-bias.md explains), the
+largest Vds is the bleed reference's except at fast, where the DAC units take 1.04 V, and the largest Vgs is
+the bleeds'. The start-up peak falls at the end of the 1 us ramp in every corner, while VCM_IN still lags the
+supply, and the chain has settled to its operating point by 1.5 us.
+
+Against commit dea826f (ac and hd testbenches rerun there with `signoff sim`) the top-code gain moved by
+-0.02 dB at tt, -0.01 dB at slow and cold_high and -0.03 dB at fast (23.44, 24.22, 22.34 and 23.15 dB), and
+HD3 rose by 0.3 dB at fast and 0.15 dB or less elsewhere (-68.2, -69.9, -65.1 and -67.7 dBc).
+
+## Vce, Vcb and HD2 over 20 seeds at fast and fast_low
+
+`signoff sim benches/crossings.toml hd --corner fast,fast_low -j 3` on commit 9eea13f, which is what
+`make vce-seeds SEED_CORNERS=fast,fast_low JOBS=3` runs. Every seed converged (see
+notes/chain-operating-point-convergence.md for the first attempt, where most did not).
+
+| corner | largest Vce | smallest Vcb | smallest bleed Vsd | HD2 worst, median | HD3 range |
+|---|---|---|---|---|---|
+| fast | 1.109 V | -0.401 V | 0.797 V | -52.0, -62.0 dBc | -65.6 to -63.8 dBc |
+| fast_low | 1.092 V | -0.396 V | 0.794 V | -51.3, -61.0 dBc | -64.6 to -62.7 dBc |
+
+HD2 is worse hot than at tt, where the same run of `signoff run` gave -53.9 dBc worst and -64.7 dBc median,
+so the worst seed at fast_low is 1.3 dB inside the specification's -50 dBc (the row itself is judged at tt).
+The tt seeds draw differently than on commit 00397ac (-57.2 dBc worst, -64.0 dBc median), because the split
+added devices ahead of most of the chain in the netlist and each instance takes the next draw.
+
+The same 20 seeds at fast with an ideal 0.35 V level shift in the cascode collectors and the cascode base
+0.2 V higher, which puts every npn13G2 at -0.21 V of Vcb or above, gave 0.53 to 0.85 dB less HD3 and
+between 0.47 dB less and 0.40 dB more HD2 per seed (notes/cascode-forward-bias.md).

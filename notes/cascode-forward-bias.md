@@ -6,21 +6,22 @@ The vga pair's collectors are the cascode emitters, and the cascode's collectors
 two share what the levels leave them. The vga pair sits at Vcb = -0.40 V at tt and -0.38 V at fast, and the
 cascode at -0.16 V at DC and -0.25 V at the trough of a 400 mVpp output. Their sum is Vbe_d - Vbe_c - V_DC
 (vga diode, cascode, R_L drop), and counted from the gain_fixed pair's base to the R_L node the three
-junctions share Vbe_d(gain_fixed) - Vbe_c - V_DC - swing, about -0.55 V at fast. Moving the cascode base or the
+junctions share Vbe_d(gain_fixed) - Vbe_c - V_DC - swing, about -0.58 V at fast. Moving the cascode base or the
 vga diode node only moves the forward bias from one device to another, and only a lower V_DC removes it.
 
 ## What the fixes cost
 
-All runs are hd testbench runs at 400 mVpp out on the schematics.
+HD3 comes from the hd testbench and the smallest Vcb of each device from the vce testbench's full-swing
+transient, on the schematics of the chain before the cascode cell was split out, except the last paragraph.
 
 | variant (fast unless named) | smallest Vcb: gain_fixed, vga, cascode (trough) | HD3 |
 |---|---|---|
-| chain before the cascode cell was split out | +0.06, -0.38, -0.25 V | -65.4 dBc |
-| vga diode node 0.15 V lower (22 ohm from VCC, 1 nF) | -0.09, -0.23, -0.25 V | -65.1 dBc |
-| vga diode node 0.28 V lower (42 ohm) | -0.22, -0.10, -0.25 V | -64.6 dBc |
+| as built | +0.06, -0.38, -0.25 V | -65.4 dBc |
+| vga diode node 0.15 V lower (22 ohm from VCC, 1 nF) | -0.09, -0.24, -0.24 V | -65.1 dBc |
+| vga diode node 0.28 V lower (42 ohm) | -0.22, -0.10, -0.22 V | -64.6 dBc |
 | the same at tt | | -66.7 dBc (-68.4 dBc before) |
-| cascode base 0.08 V lower | +0.06, -0.47, -0.17 V | -65.4 dBc |
-| cascode base 0.2 V higher | +0.06, -0.19, -0.45 V | -65.5 dBc |
+| cascode base 0.08 V lower | +0.06, -0.45, -0.18 V | -65.4 dBc |
+| cascode base 0.2 V higher | +0.06, -0.20, -0.45 V | -65.5 dBc |
 | ideal 0.35 V shift in the cascode collectors, cascode base 0.2 V higher | +0.06, -0.19, -0.10 V | -66.4 dBc |
 
 Lowering the vga diode node puts the gain_fixed pair into forward bias (its collectors are the vga diode

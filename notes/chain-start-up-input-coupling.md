@@ -24,7 +24,7 @@ output follower at cold_high when the step was allowed to reach 20 ns.
 The 2 nF of the other testbenches is a bench value that keeps the 10 MHz reference of the peaking figure on
 flat gain. On chip the stage before emblin couples through a few picofarads, which is plenty at 1.6 GHz. The
 start-up testbench uses 20 pF, ten times that, and the design review states the condition that the chain
-needs: the input coupling must charge through about 3 kohm well within the supply ramp (under about 50 pF for
-a 1 us ramp). The testbench integrates with gear and steps at most 5 ns, and it then runs in seconds at every
-locked corner. A chain that must also take a large coupling would need a pre-charge of the input pins or a
+needs: the input coupling must charge through about 3 kohm well within the supply ramp (20 pF does for a
+1 us ramp, 200 pF does not). The testbench integrates with gear at reltol 1e-4 and steps at most 5 ns (gear alone still stopped at
+cold_high once rshunt went to 1e8), and it then runs in seconds at all eight corners of benches/crossings.toml. A chain that must also take a large coupling would need a pre-charge of the input pins or a
 follower current that waits for them; neither is built.
