@@ -5,9 +5,10 @@
 With the cascode drawn inside ef_out, the stability testbench put its probe in front of the cascode emitters
 (vga to ef_out) and behind the followers (back into OUTP/OUTN). The R_L node, where the output follower's base
 resistor and follower hang, had no probe, although a follower driving the quantiser's 200 fF is the case the
-stability rows exist for. The follower alone, seen through its 300 ohm base resistor, is negative at tt (down to
--13 kohm DM at 350 MHz, -6.5 kohm DM at 1.6 GHz, -1.3 kohm CM near 1 GHz). The node stays positive only because
-R_L is in parallel, and with R_L at 850 ohm or more it turns negative near 7 GHz with every row still met.
+stability rows exist for. In the review of the built chain (design review, R13) a probe in series with the
+300 ohm base resistor found the follower alone negative at tt (down to -13 kohm DM at 350 MHz, -6.5 kohm DM at
+1.6 GHz, -1.3 kohm CM near 1 GHz). The node stays positive only because R_L is in parallel, and with R_L at
+850 ohm or more it turns negative near 7 GHz with every row still met.
 
 ## Fix
 
