@@ -34,6 +34,15 @@ largest Vce is expected.
 | slow | 1.208 V | 1.247 V | -58.5 dBc | -70.7 to -68.9 dBc |
 | cold_high | 1.198 V | 1.193 V | -58.0 dBc | -68.4 to -66.6 dBc |
 
+The same sweep on commit d507541, after the repairs (`signoff sim benches/crossings.toml hd --corner
+slow,cold_high -j 3`), gave the figures below. The bleed Vsd is now taken from the bleed's own source, under
+its 130 ohm source resistor, where before it was taken from VCC.
+
+| corner | largest Vce | smallest Vcb | smallest bleed Vsd | HD2 worst, median | HD3 range |
+|---|---|---|---|---|---|
+| slow | 1.238 V | -0.448 V | 0.913 V | -55.3, -65.7 dBc | -70.8 to -68.5 dBc |
+| cold_high | 1.226 V | -0.395 V | 0.908 V | -54.7, -65.2 dBc | -68.3 to -66.3 dBc |
+
 ## The repaired chain at the locked corners
 
 `signoff run signoff/emblin.toml -j 3` on commit 9eea13f ended SIGNOFF OPEN with only model_hd3 and hd3_model
