@@ -4,11 +4,11 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
-CELLS := bias ef_in gm gain_fixed core dac vga ef_out
+CELLS := bias ef_in gm gain_fixed core dac vga cascode ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BLOCKS := bias ef_in vga ef_out
+BLOCKS := bias ef_in vga cascode ef_out
 BLOCK_NETLISTS := $(BLOCKS:%=build/blocks/%.spice)
-BENCHES := ac codes hd noise power vce stability function
+BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -83,8 +83,12 @@ crossings: setup
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
+# the 20 mismatch seeds of the hd testbench: slow and cold_high for Vce, fast and fast_low for the
+# forward-biased vga pair and cascode (one corner alone with, for example, SEED_CORNERS=fast)
+SEED_CORNERS := slow,cold_high,fast,fast_low
+
 vce-seeds: setup
-	signoff sim signoff/emblin.toml hd --corner slow,cold_high \
+	signoff sim benches/crossings.toml hd --corner $(SEED_CORNERS) $(if $(JOBS),-j $(JOBS)) \
 	  --out build/signoff/vce-seeds > build/vce-seeds.log 2>&1; status=$$?; cat build/vce-seeds.log; exit $$status
 
 clean:
