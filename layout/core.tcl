@@ -57,43 +57,64 @@ proc tag {net layer x1 y1 x2 y2} {
     port make
 }
 
-# Horizontal metal3 buses, listed top down as {net width ?x1 x2?}, with 0.4 um between them.
-# A GND line (G1, G2) between the P and N buses and between neighbouring channels keeps the
-# coupling of each side the same.
-# Every stub that enters a channel crosses all of its buses, so each differential net
-# sees the same wire length and the same crossings.
-proc channel {name top x1 x2 buses} {
-    global bus span
+# Horizontal metal3 buses, listed top down as {net width}, with 0.4 um between them and
+# {gap height} for more space. The buses are drawn at the end, each from its first tap to
+# its last, so that none is longer than its own stubs need.
+# In a channel marked `through` every stub crosses all of the buses. In the others a stub
+# stops at its own bus, and the bus order makes the P stubs cross the N bus in one channel
+# of each net and the N stubs cross the P bus in another, so both sides keep the same
+# wire length and crossings.
+proc channel {name top buses {ends stop}} {
+    global bus span lanes cross
+    set cross($name) [expr {$ends eq "through"}]
     set y $top
     foreach item $buses {
-        lassign $item net width xa xb
-        if {$xa eq ""} { set xa $x1; set xb $x2 }
+        lassign $item net width
+        if {$net eq "gap"} {
+            set y [expr {$y - $width}]
+            continue
+        }
         set bus($name,$net) [list [expr {$y - $width}] $y]
-        rect metal3 $xa [expr {$y - $width}] $xb $y
+        lappend lanes [list $name $net]
         set y [expr {$y - $width - 0.4}]
     }
     set span($name) [list [expr {$y + 0.4}] $top]
     return [expr {$y + 0.4}]
 }
 
-# metal2 stub from y through the whole channel, with a via2 onto its own bus
-proc stub {name net x half y} {
-    global bus span
-    lassign $span($name) bottom top
-    if {$y > $top} { set end $bottom } else { set end $top }
-    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $end
-    lassign $bus($name,$net) b1 b2
-    via 2 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
+# where a stub, strap or landing reaches a bus
+proc reach {name net x1 x2} {
+    global extent
+    if {[info exists extent($name,$net)]} {
+        lassign $extent($name,$net) a b
+        set x1 [expr {min($a, $x1)}]
+        set x2 [expr {max($b, $x2)}]
+    }
+    set extent($name,$net) [list $x1 $x2]
 }
 
-# metal4 strap from y through the whole channel, with a via3 onto its own bus
-proc strap {name net x half y} {
-    global bus span
-    lassign $span($name) bottom top
-    if {$y > $top} { set end $bottom } else { set end $top }
-    rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $end
+# far end of a stub or strap entering a channel from y
+proc stubend {name net y} {
+    global bus span cross
+    lassign $span($name) b1 b2
+    set above [expr {$y > $b2}]
+    if {!$cross($name)} { lassign $bus($name,$net) b1 b2 }
+    return [expr {$above ? $b1 : $b2}]
+}
+
+# metal2 stub from y into the channel, with a via2 onto its own bus
+proc stub {name net x half y} {
+    global bus
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [stubend $name $net $y]
     lassign $bus($name,$net) b1 b2
-    via 3 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
+    via 2 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
+    reach $name $net [expr {$x - $half}] [expr {$x + $half}]
+}
+
+# metal4 strap from y into the channel, with a via3 onto its own bus
+proc strap {name net x half y} {
+    rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] [stubend $name $net $y]
+    land $name $net $x $half
 }
 
 # metal4 landing on a bus of a channel, for straps that run past it
@@ -101,6 +122,19 @@ proc land {name net x half} {
     global bus
     lassign $bus($name,$net) b1 b2
     via 3 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
+    reach $name $net [expr {$x - $half}] [expr {$x + $half}]
+}
+
+# all buses, from their first tap to their last
+proc buses {} {
+    global bus lanes extent
+    foreach lane $lanes {
+        lassign $lane name net
+        if {![info exists extent($name,$net)]} { error "bus $net of channel $name has no tap" }
+        lassign $extent($name,$net) x1 x2
+        lassign $bus($name,$net) y1 y2
+        rect metal3 $x1 $y1 $x2 $y2
+    }
 }
 
 # devices
@@ -190,13 +224,15 @@ proc collector {x y dir} {
     rect metal2 [expr {$x - 0.9}] [expr {$y + 1.02 * $dir}] [expr {$x + 0.9}] [expr {$y + 1.5 * $dir}]
 }
 
-# base of a device: metal1 down the outer side of the pad, via1, metal2 start at y - 1.5
+# base of a device: metal1 down the outer side of the pad, via1, and a metal2 jog outwards
+# so that the base stub, which starts at y - 1.5, runs 1.1 um from the emitter stub
 proc base {x y dir s} {
     set x1 [expr {$x + $s * 0.6}]
     set x2 [expr {$x + $s * 1.0}]
     rect metal1 $x1 [expr {$y - 1.01 * $dir}] $x2 [expr {$y - 1.9 * $dir}]
     via 1 $x1 [expr {$y - 1.5 * $dir}] $x2 [expr {$y - 1.9 * $dir}]
-    return [expr {$x + $s * 0.8}]
+    rect metal2 $x1 [expr {$y - 1.5 * $dir}] [expr {$x + $s * 1.8}] [expr {$y - 1.9 * $dir}]
+    return [expr {$x + $s * 1.6}]
 }
 
 # ballast `drop` below (dir 1) or above (dir -1) an emitter, emitter stub on metal2 to its pad
@@ -218,21 +254,23 @@ proc ballast_short {x yr} {
 
 set xl -58.2
 set xr 58.2
-set xbus 56.2
 
 # strap columns (metal4), |x|
-set col(mid) 55.0
-set col(out) 53.0
+set col(mid) 57.0
+set col(out) 54.0
 set col(tail) 50.6
 set col(gnd) 57.2
 
+# space between the channels of different nets
+set apart 1.6
+
 # supply and the gain_fixed diodes (QDP, QDN)
 
-tag VCC metal3 -$xbus -2.0 $xbus 0
+tag VCC metal3 -56.2 -2.0 56.2 0
 set yd -7.0
 set yrd [expr {$yd - 5.4}]
 set chan_d_top [expr {$yrd - 1.9}]
-channel d $chan_d_top -$xbus $xbus [list {MIDP 1.0} [list G1 0.5 $xl $xr] {MIDN 1.0} [list G2 0.5 $xl $xr]]
+channel d $chan_d_top {{MIDP 0.8} {gap 2.0} {MIDN 0.8}}
 for {set i 0} {$i < 18} {incr i} {
     set x [hx $i]
     set r [role $i 0]
@@ -258,14 +296,16 @@ for {set i 0} {$i < 18} {incr i} {
 
 # gain_fixed pair, two rows mirrored about the shared TAIL bus (QPP, QPN)
 
-channel oa [expr {[lindex $span(d) 0] - 0.4}] -$xbus $xbus [list {OUTP 1.0} [list G1 0.5 $xl $xr] {OUTN 1.0} [list G2 0.5 $xl $xr]]
+# OUTN runs beside MIDN here and OUTP beside MIDP under row b, so each output couples to
+# the MID net that moves in phase with it, and both sides by the same amount
+channel oa [expr {[lindex $span(d) 0] - $apart}] {{OUTN 0.8} {gap 2.0} {OUTP 0.8}}
 set ya [expr {[lindex $span(oa) 0] - 4.0}]
-channel ba [expr {$ya - 2.3}] -$xbus $xbus [list {MIDN 0.5} [list G1 0.5 $xl $xr] {MIDP 0.5}]
+channel ba [expr {$ya - 2.3}] {{MIDN 0.4} {gap 1.1} {MIDP 0.4}}
 set ytail [expr {$ya - 6.3 - 3.2}]
 set yb [expr {2 * $ytail - $ya}]
-channel bb [expr {$yb + 4.6}] -$xbus $xbus [list {MIDN 0.5} [list G1 0.5 $xl $xr] {MIDP 0.5}]
+channel bb [expr {$yb + 4.6}] {{MIDN 0.4} {gap 1.1} {MIDP 0.4}}
 set chan_ob_top [expr {$yb - 4.0}]
-channel ob $chan_ob_top -$xbus $xbus [list [list G0 0.5 $xl $xr] {OUTN 1.0} [list G1 0.5 $xl $xr] {OUTP 1.0} [list G2 0.5 $xl $xr]]
+channel ob $chan_ob_top {{OUTN 0.8} {gap 2.0} {OUTP 0.8}}
 
 rect metal1 -51.6 [expr {$ytail - 1.6}] 51.6 [expr {$ytail + 1.6}]
 foreach s {-1 1} {
@@ -301,10 +341,10 @@ foreach {row y dir swap cchan bchan} [list a $ya 1 0 oa ba b $yb -1 1 ob bb] {
 
 # gm pair (QP, QN) with its collectors on MIDP/MIDN
 
-set chan_gc_top [expr {[lindex $span(ob) 0] - 0.4}]
-channel gc $chan_gc_top -$xbus $xbus [list {MIDP 1.0} [list G1 0.5 $xl $xr] {MIDN 1.0}]
+set chan_gc_top [expr {[lindex $span(ob) 0] - $apart}]
+channel gc $chan_gc_top {{MIDP 0.8} {gap 2.0} {MIDN 0.8}}
 set yg [expr {[lindex $span(gc) 0] - 4.0}]
-channel ge [expr {$yg - 2.3}] -$xbus $xbus [list {BP 0.5} {EP 1.0} [list GND 1.0 $xl $xr] {EN 1.0} {BN 0.5}]
+channel ge [expr {$yg - 2.3}] {{BP 0.5} {gap 0.8} {EP 0.8} {gap 0.8} {GND 1.0} {gap 0.8} {EN 0.8} {gap 0.8} {BN 0.5}} through
 for {set i 0} {$i < 18} {incr i} {
     set x [hx $i]
     set r [role $i 0]
@@ -367,7 +407,7 @@ set mpitch 3.45
 proc ux {j} { global mpitch; return [expr {($j - 16) * $mpitch}] }
 
 set chan_gm_top [expr {$rlow - 0.5}]
-channel gm $chan_gm_top -$xbus $xbus {{TP 1.0} {SP 1.0} {SB 0.5 -6.9 6.9} {SN 1.0} {TN 1.0}}
+channel gm $chan_gm_top {{TP 1.0} {SP 1.0} {SB 0.5} {SN 1.0} {TN 1.0}} through
 foreach {s p} {-1 P 1 N} {
     foreach {key net x half} [list RT T$p 25.2 2.43 RS S$p 14.0 4.93] {
         set x [expr {$s * $x}]
@@ -465,14 +505,14 @@ lappend g1units D
 set g2units [lreplace $g1units 16 16 D]
 
 set yg1 [expr {$ym - 10.9}]
-channel g1 [expr {$yg1 - 4.4}] -$xbus $xbus {{TD 1.6} {ST 1.6} {SB2 0.5 -8.6 0.3}}
+channel g1 [expr {$yg1 - 4.4}] {{TD 1.6} {ST 1.6} {SB2 0.5}} through
 gfrow mf $yg1 $g1units g1
 tag IB_GF metal1 [expr {[ux 1] - 1.13}] [expr {$yg1 + 4.02}] [expr {[ux 31] + 1.13}] [expr {$yg1 + 4.43}]
 
 set tap2 [expr {[lindex $span(g1) 0] - 0.3}]
 tap [expr {$tap2 - 0.6}] $tap2
 set yg2 [expr {$tap2 - 0.6 - 0.2 - 5.1}]
-channel g2 [expr {$yg2 - 4.4}] -$xbus $xbus {{TD 1.6} {ST 1.6}}
+channel g2 [expr {$yg2 - 4.4}] {{TD 1.6} {ST 1.6}} through
 gfrow ms $yg2 $g2units g2
 rect metal1 [expr {[ux 1] - 1.13}] [expr {$yg2 + 4.02}] [expr {[ux 15] + 1.13}] [expr {$yg2 + 4.43}]
 rect metal1 [expr {[ux 17] - 1.13}] [expr {$yg2 + 4.02}] [expr {[ux 31] + 1.13}] [expr {$yg2 + 4.43}]
@@ -520,9 +560,8 @@ foreach s {-1 1} {
     rect metal4 [expr {$x - 1.0}] [expr {$ftail - 2.0}] [expr {$x + 1.0}] [expr {$ytail}]
     via 3 [expr {$x - 1.0}] [expr {$ftail - 2.0}] [expr {$x + 1.0}] $ftail
     set x [expr {$s * $col(gnd)}]
-    rect metal4 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] [lindex $span(d) 1]
+    rect metal4 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] [lindex $bus(ge,GND) 1]
     land ge GND $x 1.0
-    foreach {c g} {d G1 d G2 oa G1 oa G2 ba G1 bb G1 ob G0 ob G1 ob G2 gc G1} { land $c $g $x 1.0 }
     via 3 [expr {$x - 1.0}] [expr {$fgnd - 4.0}] [expr {$x + 1.0}] $fgnd
 }
 
@@ -558,6 +597,8 @@ foreach {s p} {-1 P 1 N} {
     rect metal6 [expr {$x - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]
     rect metal6 0 [expr {$yb - 1.0}] $x [expr {$yb + 1.0}]
 }
+
+buses
 
 select top cell
 puts "core bbox: [box values]"
