@@ -58,29 +58,59 @@ Every HBT row has 16 matched devices in a common-centroid P/N order that the rig
 P and N exchanged, and a shorted dummy at each end whose terminals are tied to its own substrate ring.
 Each gain_fixed device has its ballast directly below (or above) it. The MOS tails and mirrors are rows
 of 2 x 8u/1u units with the reference in the middle, the gm tails interleaved, and shorted dummy units
-at the ends. LVS drops the shorted dummies. Each row sends its terminals on metal2 stubs into a channel
-of horizontal metal3 buses, and every stub crosses the whole channel, so both sides of a differential
-net have the same length and crossings. GND lines separate the P and N buses of the HBT channels and
-the neighbouring channels. Vertical joints between channels are metal4 straps, P on the left and N on the right.
+at the ends. LVS drops the shorted dummies.
+
+Each row sends its terminals on metal2 stubs into a channel of horizontal metal3 buses, and each bus
+runs only from its first stub to its last. In the MID and OUT channels a stub stops at its own bus. The
+bus order is reversed between the two channels of a pair (diodes and gm collectors, the two base
+channels, the two collector channels), so the P stubs cross the N bus in one channel and the N stubs
+cross the P bus in the other, and both sides of every differential net have the same length and
+crossings. In the other channels (gm emitters and bases, the mirrors) every stub crosses the whole
+channel. The P and N buses are kept apart by 1.5 to 2.4 um of space and the channels by 1.6 um, with
+no grounded lines between them, because a shield line beside a bus added more capacitance than the
+coupling it removed. Where two channels meet, OUTN runs beside MIDN and OUTP beside MIDP, the pairs
+that move in phase. The bases of the HBT pairs jog outwards so that their stubs run 1.1 um from the
+emitter stubs. Vertical joints between channels are metal4 straps, P on the left and N on the right,
+1.6 um apart.
 
 Wires carry their branch currents within the kit's limits for 105 C (SG13G2 Process Specification Rev. 1.2,
 section Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA per via and
 1.2 mA/um of rppd width. The widest branches are the gain_fixed tail (6 mA, through 3.2 um of Metal1 and
 2 um of Metal4 per side, and metal2 as wide as RT and RST), the GND bus (4 um of Metal3) and the gm tails
-(1.5 mA on 1 um buses).
+(1.5 mA on 1 um buses). The MID and OUT buses carry at most 1.5 mA, at the strap end, on 0.8 um.
 
-The figures below come from the extracted layout of commit 6991717, by
-`signoff run signoff/core.toml --only drc,lvs,pex -j 2 --out build/runs/layout/check` (area, wiring) and
+The figures below come from the extracted layout of commit e1f2e1b, by
+`signoff run signoff/core.toml --only drc,lvs,pex -j 2 --out build/runs/layout2/check` (area, wiring) and
 `signoff extract signoff/core.toml core` (capacitance per net, summed from build/extracted/core.spice).
+A net's capacitance is Magic's wiring capacitance, to GND and to every other net. The devices' own
+capacitance is in their models.
 
 | figure | value |
 |---|---|
 | DRC (KLayout, the kit's deck) | no errors |
 | LVS (Magic and netgen) | match |
-| size | 116.4 x 180.6 um, 21035 um2 |
-| wiring capacitance, all nets | 1544 fF |
-| OUTP, OUTN | 87.7 fF each, of which 66 fF to GND and 5.9 fF between them |
-| MIDP, MIDN (gm to gain_fixed) | 130.9 / 130.2 fF, of which 93 fF to GND and 8.2 fF between them |
+| size | 116.4 x 185.0 um, 21547 um2 |
+| wiring capacitance, all nets | 1253 fF |
+| OUTP, OUTN | 35.9 fF each, of which 16.9 fF to GND and 5.5 fF between them |
+| MIDP, MIDN (gm to gain_fixed) | 63.2 / 62.6 fF, of which 30.5 / 29.5 fF to GND and 11.2 fF between them |
+| EP, EN (gm emitters) | 35.0 fF each, of which 10.1 fF to their own base |
+| BP, BN (gm bases) | 26.4 / 27.1 fF |
+
+The core testbench on the same extracted layout (`signoff sim signoff/core.toml core --corner CORNER -j 2
+--out build/runs/layout2/core_CORNER`) gives:
+
+| corner | gain (dB re 1 mS) | bandwidth (GHz) | delay (ps) | HD3 (dBc) |
+|---|---|---|---|---|
+| tt | 32.24 | 10.83 | 26.3 | -70.98 |
+| fast | 32.14 | 11.21 | 25.0 | -69.03 |
+
+In the chain at tt with this layout (`signoff sim signoff/emblin.toml ac codes --corner tt -j 2 --samples 0
+--out build/runs/layout2/ac_tt` and `signoff sim signoff/emblin.toml hd --corner tt -j 2 --out
+build/runs/layout2/hd_tt`), the gain is 23.51 dB, the worst group delay 59.1 ps and the HD3 -67.15 dBc.
+Over the mismatch seeds the HD3 lies between -68.46 and -65.96 dBc and the worst HD2 is -50.55 dBc, but
+seed 20 finds no operating point, so the hd2_mismatch row is not measured at this layout. The notes
+"core layout: wiring capacitance of the signal nets" and "hd testbench: operating point lost in a dummy
+HBT of the extracted core" give the figures before and after.
 
 ![core layout](doc/core_layout.png)
 
