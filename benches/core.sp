@@ -10,16 +10,18 @@ vcc vcc 0 dc {vdd}
 .include ../build/blocks/bias.spice
 .include ../build/blocks/ef_in.spice
 .include ../build/blocks/vga.spice
+.include ../build/blocks/cascode.spice
 .include ../build/blocks/ef_out.spice
 
 * the chain of the top level, with 0 V probes between the core outputs and the vga inputs
-xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_efout vcc 0 bias
+xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout vcc 0 bias
 xin inp inn vcm bufp bufn ib_efin vcc 0 ef_in
 xcore bufp bufn corep coren ib_gm ib_gf vcc 0 core
 vprobe_corep corep vgap dc 0
 vprobe_coren coren vgan dc 0
 xvga vgap vgan loadn loadp g2 g1 g0 ib_vga vcc 0 vga
-xout loadp loadn outp outn ib_efout vcc 0 ef_out
+xcascode loadp loadn rloadp rloadn ib_cascode vcc 0 cascode
+xout rloadp rloadn outp outn ib_efout vcc 0 ef_out
 xload outp outn vcc 0 quantiser
 
 * wire loads as in the top level; the one between core and vga sits on the vga side of the probes,

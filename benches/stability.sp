@@ -8,18 +8,14 @@ vcc vcc 0 dc {vdd}
 .include include/quantiser.inc
 
 * the chain block by block, with a series probe in front of each block input (the + side faces the block)
-* and one between OUTP/OUTN and the quantiser that looks back into the output. The core is split into its
-* gm and gain_fixed schematic cells here, so the gm to gain_fixed interface is probed on the schematics.
+* and one between OUTP/OUTN and the quantiser that looks back into the output; the core is the drawn one
 xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout vcc 0 bias
 vprobe1p in_p inp dc 0 ac 0
 vprobe1n in_n inn dc 0 ac 0
 xin in_p in_n vcm buf_p buf_n ib_efin vcc 0 ef_in
 vprobe2p gm_p buf_p dc 0 ac 0
 vprobe2n gm_n buf_n dc 0 ac 0
-xgm gm_p gm_n gmout_p gmout_n ib_gm vcc 0 gm
-vprobe3p gf_p gmout_p dc 0 ac 0
-vprobe3n gf_n gmout_n dc 0 ac 0
-xgf gf_p gf_n core_p core_n ib_gf vcc 0 gain_fixed
+xcore gm_p gm_n core_p core_n ib_gm ib_gf vcc 0 core
 vprobe4p vga_p core_p dc 0 ac 0
 vprobe4n vga_n core_n dc 0 ac 0
 xvga vga_p vga_n load_n load_p g2 g1 g0 ib_vga vcc 0 vga
@@ -33,12 +29,7 @@ vprobe7p outp outp_q dc 0 ac 0
 vprobe7n outn outn_q dc 0 ac 0
 xload outp_q outn_q vcc 0 quantiser
 
-* wire loads as in the top level, and the core's own between gm and gain_fixed and on its outputs,
-* which the core cell carries but the split gm and gain_fixed instances here do not
-xwire_gmoutp gmout_p 0 cparasitic C=15f
-xwire_gmoutn gmout_n 0 cparasitic C=15f
-xwire_coreoutp core_p 0 cparasitic C=20f
-xwire_coreoutn core_n 0 cparasitic C=20f
+* wire loads as in the top level
 xwire_bufp buf_p 0 cparasitic C=15f
 xwire_bufn buf_n 0 cparasitic C=15f
 xwire_corep core_p 0 cparasitic C=20f
@@ -47,6 +38,42 @@ xwire_loadp load_p 0 cparasitic C=15f
 xwire_loadn load_n 0 cparasitic C=15f
 xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
+
+* A second chain for the gm to gain_fixed probe alone, because the drawn core has no break between them.
+* It takes the same drive through its own source resistors and coupling, and the core is split into its
+* gm and gain_fixed schematic cells, with the drawn core's extracted capacitance on the nets between them
+* and on its outputs (63 and 36 fF a side).
+esrcp_split srcp_split 0 srcp 0 1
+esrcn_split srcn_split 0 srcn 0 1
+rsrcp_split srcp_split srcp_split_r 100 noisy=0
+rsrcn_split srcn_split srcn_split_r 100 noisy=0
+csrcp_split srcp_split_r inp_split {src_couple}
+csrcn_split srcn_split_r inn_split {src_couple}
+iref_split iref_split 0 200u
+rref_split iref_split 0 1meg
+xbias_split iref_split vcm_split ib_efin_split ib_gm_split ib_gf_split ib_vga_split ib_cascode_split ib_efout_split
++ vcc 0 bias
+xin_split inp_split inn_split vcm_split buf_split_p buf_split_n ib_efin_split vcc 0 ef_in
+xgm_split buf_split_p buf_split_n gmout_p gmout_n ib_gm_split vcc 0 gm
+vprobe3p gf_p gmout_p dc 0 ac 0
+vprobe3n gf_n gmout_n dc 0 ac 0
+xgf_split gf_p gf_n core_split_p core_split_n ib_gf_split vcc 0 gain_fixed
+xvga_split core_split_p core_split_n load_split_n load_split_p g2 g1 g0 ib_vga_split vcc 0 vga
+xcascode_split load_split_p load_split_n rload_split_p rload_split_n ib_cascode_split vcc 0 cascode
+xout_split rload_split_p rload_split_n outp_split outn_split ib_efout_split vcc 0 ef_out
+xload_split outp_split outn_split vcc 0 quantiser
+xwire_gmoutp gmout_p 0 cparasitic C=63f
+xwire_gmoutn gmout_n 0 cparasitic C=63f
+xwire_coreoutp_split core_split_p 0 cparasitic C=36f
+xwire_coreoutn_split core_split_n 0 cparasitic C=36f
+xwire_corep_split core_split_p 0 cparasitic C=20f
+xwire_coren_split core_split_n 0 cparasitic C=20f
+xwire_bufp_split buf_split_p 0 cparasitic C=15f
+xwire_bufn_split buf_split_n 0 cparasitic C=15f
+xwire_loadp_split load_split_p 0 cparasitic C=15f
+xwire_loadn_split load_split_n 0 cparasitic C=15f
+xwire_outp_split outp_split 0 cparasitic C=10f
+xwire_outn_split outn_split 0 cparasitic C=10f
 
 * the post step expects exactly this order: for code 0 then 7, the DM gain, the CM gain,
 * then DM and CM for probes 1 to 7
