@@ -76,11 +76,11 @@ pending:
 
 # Longer records, run by hand before the corners are closed and never in CI. Each leaves the figures
 # of every run in its log, failures too.
-CROSSING_BENCHES := ac codes hd noise vce stability
+CROSSING_BENCHES := ac codes hd noise vce stability startup
 CROSSING_CORNERS := fast_low,slow_high,slow_passives_fast,fast_passives_slow
 
 crossings: setup
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 $(if $(JOBS),-j $(JOBS)) \
 	  --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # the 20 mismatch seeds of the hd testbench: slow and cold_high for Vce, fast and fast_low for the

@@ -200,3 +200,11 @@ them are named in doc/records.md.
 The review also found the gain at slow (24.2 dB) 1.8 dB under the 26 dB limit, short of the plan's 2 dB of
 margin. It is left for the extracted core to settle. The repairs moved the top-code gain by 0.03 dB or less
 at every corner (24.22 dB at slow).
+
+With the drawn core extracted in every chain testbench (commit e151583, doc/records.md, section The chain with
+the extracted core), the unlocked figures of R14 to R16 moved by 0.01 V or less at the four locked corners. The gain is 24.32 dB at slow
+and 22.39 dB at fast, so the margins are 1.68 dB to the 26 dB limit and 2.39 dB to the 20 dB limit. The slow
+margin stays below the plan's 2 dB, because a lower gain would raise the input level that 400 mVpp needs and
+with it the HD3 of every stage. The R15 seed sweep, rerun with the extracted core, found seed 15 at -49.5 dBc
+of HD2 at fast and -48.9 dBc at fast_low, against -50 dBc (the locked row, judged at tt, is met at -51.5 dBc).
+That miss is open in signoff/pending and in notes/chain-hd2-mismatch-hot.md.

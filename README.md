@@ -15,35 +15,54 @@ into a voltage.
  IREF 200 uA --> bias --> one 100 uA reference per block, VCM_IN = VCC - 0.1 V
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematics (no block is drawn yet), simulated by
-`signoff run signoff/emblin.toml` on commit 9eea13f at the tt corner (2.5 V, 27 C), except where a row
-names its corners or another run. The limits are the specification's.
+The core (gm and gain_fixed with their mirrors) is drawn, and every chain testbench simulates its extracted
+layout (capacitance only) inside the schematic chain. The other blocks are schematics with estimated wire
+loads. The chain figures below come from `signoff run signoff/emblin.toml -j 6` on commit e151583 (run
+build/runs/main/full, SIGNOFF OPEN with only the model rows open), at tt (2.5 V, 27 C) and at the worst
+of the four locked corners. The limits are the specification's.
 
-| figure | value | limit |
-|---|---|---|
-| differential gain at 1.6 GHz, top code | 23.4 dB (22.3 to 24.2 dB over tt, slow, fast, cold_high) | 20 to 26 dB |
-| gain span over the eight codes | 5.7 dB (5.3 dB at cold_high) | at least 3 dB |
-| smallest step between codes | 0.56 dB (0.51 dB at cold_high) | at least 0 dB, monotonic |
-| HD3 at 400 mVpp out, top code | -68.2 dBc (-65.1 dBc at fast) | at most -60 dBc (-70 dBc stretch at tt) |
-| HD2 over 20 mismatch seeds | -53.9 dBc worst, -64.7 dBc median (-51.3 dBc worst at fast_low, `make vce-seeds`) | at most -50 dBc |
-| group delay at 1.6 GHz, worst code | 54 ps (61 ps at slow) | at most 120 ps |
-| noise figure, 200 ohm source at 290 K, worst code | 9.5 dB (9.9 dB at fast) | at most 12 dB |
-| supply power, top code | 69.3 mW | at most 90 mW |
-| largest npn13G2 Vce | 1.10 V (1.15 V at slow) | at most 1.5 V |
-| DM gain peaking, codes 0 and 7 | 0.16 dB | at most 1 dB |
-| CM gain, input pins to output pins | -19.8 dB | at most 1 dB |
-| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.9 / 1.2 ohm | above 0 |
-| gain from a supply ramp, transient FFT | 23.4 dB, and all 7 code steps rise | 20 to 26 dB, 7 steps |
-| quantiser load at OUTP (ac testbench) | 218 fF | |
-| smallest npn13G2 Vcb (vce testbench) | -0.40 V (vga pair, -0.38 V at fast) | |
-| largest lv MOS abs(Vds) and abs(Vgs) (vce testbench) | 0.92 and 1.12 V (1.04 V Vds at fast) | |
-| largest npn13G2 Vce once VCC has passed 90 % of a 1 us ramp (startup testbench, `signoff sim`) | 1.10 V (1.17 V at slow) | |
+| figure | tt | worst corner | limit | netlist |
+|---|---|---|---|---|
+| differential gain at 1.6 GHz, top code | 23.51 dB | 24.32 dB slow, 22.39 dB fast | 20 to 26 dB | extracted core |
+| gain span over the eight codes | 5.72 dB | 5.34 dB cold_high | at least 3 dB | extracted core |
+| smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0 dB, monotonic | extracted core |
+| HD3 at 400 mVpp out, top code | -67.0 dBc | -63.9 dBc fast | at most -60 dBc (-70 dBc stretch at tt) | extracted core |
+| HD2 over 20 mismatch seeds (tt) | -51.5 dBc worst, -61.5 dBc median | | at most -50 dBc | extracted core |
+| group delay at 1.6 GHz, worst code | 59.3 ps | 66.4 ps slow | at most 120 ps | extracted core |
+| noise figure, 200 ohm source at 290 K, worst code | 9.42 dB | 9.83 dB fast | at most 12 dB | extracted core |
+| supply power, top code | 69.2 mW | | at most 90 mW | extracted core |
+| largest npn13G2 Vce | 1.10 V | 1.15 V slow | at most 1.5 V | extracted core |
+| DM gain peaking, codes 0 and 7 | 0.22 dB | 0.29 dB slow | at most 1 dB | extracted core |
+| CM gain, input pins to output pins | -11.7 dB | -11.1 dB fast | at most 1 dB | extracted core |
+| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.88 / 1.18 ohm | 4.87 / 1.18 ohm slow | above 0 | extracted core, gm to gain_fixed on the schematic cells |
+| gain from a supply ramp, transient FFT | 23.46 dB, all 7 code steps rise | 22.32 dB fast | 20 to 26 dB, 7 steps | extracted core |
 
-The stretch target of -70 dBc HD3 at typical is missed by 1.8 dB. The behavioural model, the drawn core and
-the datasheet are not built yet, and signoff/pending lists them. doc/records.md gives every corner of the
-unlocked figures and the seed sweeps.
+The gain keeps 1.68 dB to the 26 dB limit at slow and 2.39 dB to the 20 dB limit at fast. The plan asked
+for 2 dB at both ends; lowering the gain would raise the input level that 400 mVpp needs, and with it the
+HD3 of every stage, so the slow margin is left at 1.68 dB. The stretch target of -70 dBc HD3 at typical is
+missed by 3.0 dB. Over the same 20 seeds at fast and fast_low (`make vce-seeds`, doc/records.md), seed 15
+misses -50 dBc of HD2 by 0.5 and 1.1 dB. The locked row is judged at tt, where it is met, and the hot miss is
+open in signoff/pending.
+
+The core is also judged on its own by signoff/core.toml (`signoff run signoff/core.toml -j 2` on commit
+e151583, run build/runs/main/corefull, SIGNOFF PASS): DRC and LVS clean, and four rows from the core
+testbench, which drives the extracted core through ef_in from the 200 ohm source and loads it with the
+vga and the rest of the schematic chain. Its limits were derived from the chain rows before the core was
+drawn (doc/core_limits.md).
+
+| core figure, extracted | tt | worst corner | limit |
+|---|---|---|---|
+| transfer from the source EMF to the core's output current at 1.6 GHz | 32.23 dB re 1 mS | 32.89 cold_high, 32.12 fast | 29.8 to 33.8 dB re 1 mS |
+| its -3 dB bandwidth | 10.8 GHz | 10.3 GHz slow | at least 3.7 GHz |
+| its group delay at 1.6 GHz | 26.3 ps | 28.1 ps slow | at most 81.5 ps |
+| HD3 of the core's output current at the chain's 400 mVpp level | -70.9 dBc | -69.0 dBc fast | at most -65.2 dBc |
+| area | 21547 um2 (116.4 x 185.0 um) | | |
+
+Unlocked figures of the vce and startup testbenches, at every corner, and the seed sweeps at slow,
+cold_high, fast and fast_low are in doc/records.md. The behavioural model, its rows and planted fault, and
+the datasheet are not built yet, and signoff/pending lists them.
 
 ## Core layout
 
@@ -97,21 +116,10 @@ capacitance is in their models.
 | EP, EN (gm emitters) | 35.0 fF each, of which 10.1 fF to their own base |
 | BP, BN (gm bases) | 26.4 / 27.1 fF |
 
-The core testbench on the same extracted layout (`signoff sim signoff/core.toml core --corner CORNER -j 2
---out build/runs/layout2/core_CORNER`) gives:
-
-| corner | gain (dB re 1 mS) | bandwidth (GHz) | delay (ps) | HD3 (dBc) |
-|---|---|---|---|---|
-| tt | 32.24 | 10.83 | 26.3 | -70.98 |
-| fast | 32.14 | 11.21 | 25.0 | -69.03 |
-
-In the chain at tt with this layout (`signoff sim signoff/emblin.toml ac codes --corner tt -j 2 --samples 0
---out build/runs/layout2/ac_tt` and `signoff sim signoff/emblin.toml hd --corner tt -j 2 --out
-build/runs/layout2/hd_tt`), the gain is 23.51 dB, the worst group delay 59.1 ps and the HD3 -67.15 dBc.
-Over the mismatch seeds the HD3 lies between -68.46 and -65.96 dBc and the worst HD2 is -50.55 dBc, but
-seed 20 finds no operating point, so the hd2_mismatch row is not measured at this layout. The notes
-"core layout: wiring capacitance of the signal nets" and "hd testbench: operating point lost in a dummy
-HBT of the extracted core" give the figures before and after.
+Against the schematic core, the extracted capacitance costs the chain 5 ps of group delay and 1.2 dB of
+HD3 at tt (59.3 ps and -67.0 dBc in run build/runs/main/full, against 54 ps and -68.2 dBc on the schematic
+core of commit 9eea13f). The notes "core layout: wiring capacitance of the signal nets" give the layout's
+figures before and after the signal buses were thinned out.
 
 ![core layout](doc/core_layout.png)
 

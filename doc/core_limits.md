@@ -143,3 +143,20 @@ and the chain's hd2_mismatch row covers it. They rest on the schematic rest of t
 including the top level's estimated wire loads of 20 fF on each net between the core and the vga. If those
 go when the core is drawn, the rest changes slightly (not simulated), and gain_top, group_delay and hd3 on
 the chain still judge the result.
+
+## The extracted core against these limits
+
+The limits above were committed before the core was drawn and have not changed. `signoff run
+signoff/core.toml -j 2` on commit e151583 (run build/runs/main/corefull, SIGNOFF PASS) then simulated the
+extracted core (capacitance only) in the same testbench:
+
+| corner | gain (dB re 1 mS) | bandwidth (GHz) | delay (ps) | core HD3 (dBc) |
+|---|---|---|---|---|
+| tt | 32.23 | 10.83 | 26.3 | -70.9 |
+| slow | 32.15 | 10.27 | 28.1 | -72.5 |
+| fast | 32.12 | 11.21 | 25.0 | -69.0 |
+| cold_high | 32.89 | 11.33 | 25.6 | -69.8 |
+
+Against the schematic core the wiring capacitance of the layout lowers the bandwidth from 13 to 15 GHz to
+10 to 11 GHz, adds 4.5 to 5.2 ps of delay and costs about 0.5 dB of the core's HD3. The tightest margins are 0.9 dB to the
+gain window at cold_high and 3.8 dB to the HD3 limit at fast.

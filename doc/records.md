@@ -1,10 +1,70 @@
 # Records outside CI
 
-These runs are too long for CI or cover corners that the locked rows do not name, and every one is on the
-schematics. The first two sections were made on commit 00397ac, before the cascode cell was split out of
-ef_out, and the later ones name their own commit. Failures are listed here too.
+These runs are too long for CI or cover corners that the locked rows do not name. The first section is on
+the chain as it stands, with the drawn core extracted (capacitance only) inside the schematic chain. The
+later sections are earlier runs on the schematics, kept because the design review and the notes refer to
+them, and each names its commit. Failures are listed here too.
 
-## Crossings of the specification's ranges
+## The chain with the extracted core
+
+Every run in this section is on the circuits of commit e151583, whose chain configuration simulates the
+extracted core in every testbench. The stability testbench keeps the gm to gain_fixed probe on the schematic
+cells (with the extracted capacitance of the nets between them), and sees the extracted core at every other
+interface.
+
+### Locked corners
+
+`signoff run signoff/emblin.toml -j 6` (run build/runs/main/full) met every binding row at every corner
+and left only model_hd3 and hd3_model open, both in signoff/pending. Its vce testbench prints the unlocked
+figures below. The start-up testbench has no row, so `signoff run` leaves it out, and its column comes from
+`signoff sim signoff/emblin.toml startup --corner tt,slow,fast,cold_high` (run build/runs/main/startup).
+
+| corner | gain, top code | largest Vce | smallest npn Vcb | largest lv MOS abs(Vds) | largest lv MOS abs(Vgs) | largest Vce after VCC passes 90 % |
+|---|---|---|---|---|---|---|
+| tt | 23.51 dB | 1.098 V | -0.405 V | 0.916 V | 1.118 V | 1.101 V |
+| slow | 24.32 dB | 1.148 V | -0.429 V | 0.945 V | 1.124 V | 1.169 V |
+| fast | 22.39 dB | 1.026 V | -0.382 V | 1.039 V | 1.096 V | 1.017 V |
+| cold_high | 23.22 dB | 1.147 V | -0.376 V | 0.942 V | 1.087 V | 1.133 V |
+
+The gain keeps 1.68 dB to the 26 dB limit at slow and 2.39 dB to the 20 dB limit at fast. The extracted
+core added 0.1 dB at slow against the schematic core, so the slow margin stays under the plan's 2 dB.
+
+### Crossings of the specification's ranges
+
+`make crossings JOBS=6` runs the ac, codes, hd (nominal only), noise, vce, stability and startup testbenches
+at the four corners of benches/crossings.toml. Every binding row was met at all four. The log also reports
+the HD3 stretch row as missed there, which is stated at typical only.
+
+| corner | process | res, cap | VCC | temp | gain | span | HD3 | NF | group delay | Vce max | DM peaking, CM gain | rin DM / CM | start-up Vce |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_low | ff, hbt bcs | bcs | 2.375 V | 85 C | 22.30 dB | 6.01 dB | -63.0 dBc | 9.83 dB | 55.0 ps | 1.01 V | 0 dB, -10.6 dB | 4.86 / 1.18 ohm | 1.00 V |
+| slow_high | ss, hbt wcs | wcs | 2.625 V | -20 C | 24.39 dB | 5.35 dB | -70.9 dBc | 9.16 dB | 65.2 ps | 1.18 V | 0.33 dB, -13.5 dB | 4.93 / 1.20 ohm | 1.19 V |
+| slow_passives_fast | ss, hbt wcs | bcs | 2.375 V | -20 C | 23.11 dB | 5.38 dB | -64.2 dBc | 8.79 dB | 58.1 ps | 1.12 V | 0.02 dB, -11.7 dB | 5.36 / 1.30 ohm | 1.11 V |
+| fast_passives_slow | ff, hbt bcs | wcs | 2.625 V | 85 C | 23.65 dB | 6.00 dB | -68.0 dBc | 10.17 dB | 61.7 ps | 1.06 V | 0.35 dB, -12.0 dB | 4.46 / 1.08 ohm | 1.08 V |
+
+The lowest HD3 margin is at fast_low (3.0 dB), where the vga pair and the cascode share the least Vce.
+
+### Vce, Vcb and HD2 over 20 seeds
+
+`make vce-seeds JOBS=6` runs the hd testbench with the 20 fixed mismatch seeds at slow, cold_high, fast and
+fast_low. Every seed converged. The target exits with an error because two seeds miss -50 dBc of HD2.
+
+| corner | largest Vce | smallest Vcb | smallest bleed Vsd | HD2 worst, median | seeds over -50 dBc | HD3 range |
+|---|---|---|---|---|---|---|
+| slow | 1.262 V | -0.447 V | 0.914 V | -53.0, -62.9 dBc | 0 | -69.8 to -68.2 dBc |
+| cold_high | 1.249 V | -0.393 V | 0.908 V | -52.4, -62.3 dBc | 0 | -67.4 to -65.8 dBc |
+| fast | 1.132 V | -0.399 V | 0.797 V | -49.5, -59.6 dBc | 1 (seed 15) | -64.4 to -62.9 dBc |
+| fast_low | 1.114 V | -0.394 V | 0.794 V | -48.9, -58.9 dBc | 1 (seed 15) | -63.6 to -61.9 dBc |
+
+The hd2_mismatch row is judged at tt, where the same seeds give -51.5 dBc worst (seed 15) and -61.5 dBc
+median, so the row is met. Hot, seed 15 misses the specification's -50 dBc by 0.5 dB at fast and 1.1 dB at
+fast_low. On the schematic core the same sweep gave -52.0 and -51.3 dBc worst and -62.0 and -61.0 dBc
+median (commit 9eea13f, below). The extracted netlist orders its devices differently, so each seed is a new
+sample and only the medians compare: they are 2.1 to 2.5 dB worse with the extracted core, and 3.2 dB worse
+at tt. notes/chain-hd2-mismatch-hot.md has what is known of the cause. The miss stays open in
+signoff/pending as a figure of the project's own, since the locked row is judged at tt.
+
+## Crossings of the specification's ranges, schematics of commit 00397ac
 
 `make crossings` runs the ac, codes, hd (nominal only), noise, vce and stability testbenches at four corners
 that the supply, temperature and process ranges allow beyond the locked four (benches/crossings.toml). The
@@ -90,7 +150,7 @@ The same 20 seeds at fast with an ideal 0.35 V level shift in the cascode collec
 0.2 V higher, which puts every npn13G2 at -0.21 V of Vcb or above, gave 0.53 to 0.85 dB less HD3 and
 between 0.47 dB less and 0.40 dB more HD2 per seed (notes/cascode-forward-bias.md).
 
-## Chain at tt with the extracted core
+## The first core layout in the chain at tt
 
 Before the chain configuration takes the core's layout, we simulated the chain once with it, in a copy
 of the project at commit 6991717 whose signoff/emblin.toml gained a `[[cell]]` entry for core with

@@ -24,6 +24,8 @@ solver. Which property of that draw makes a device with no bias singular is not 
 
 ## Fix
 
-Not fixed. The dummies stay, because the arrays need them for matching. A more robust operating point
-(in the testbench or in the simulator options) has not been tried, so at this layout the hd2_mismatch
-row stays unmeasured at tt.
+The dummies stay, because the arrays need them for matching. The chain's configuration has since taken
+`rshunt=1e8` (10 nA at 1 V from every node to ground) for the hot mismatch seeds, and the same option
+now runs in the core's configuration too. It gives the dummies' inner nodes a path to ground, and all
+20 seeds at tt converge on this layout (`signoff run signoff/emblin.toml -j 6` on commit e151583, run
+build/runs/main/full), with the worst HD2 at -51.5 dBc.
