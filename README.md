@@ -134,7 +134,9 @@ figures before and after the signal buses were thinned out.
 | `make crossings` | runs the shortest testbenches at the corners that the specification's ranges allow beyond the locked four (benches/crossings.toml) |
 | `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
 
-CI (`.ci/run`) installs what the build needs and runs `make test`.
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 941dd8c with
+an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signoff run` on signoff/core.toml
+(SIGNOFF PASS) and on signoff/emblin.toml (SIGNOFF OPEN, with only the model rows open).
 
 ## Tools
 
