@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from model import post
-from model.harmonics import MeasurementError
+from measure import post
+from measure.harmonics import MeasurementError
 
 PROBES = ["i(vprobe_corep)", "i(vprobe_coren)"]
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import harmonics
+from measure import harmonics
 
 TONE = 1.6e9
 

@@ -1,7 +1,7 @@
 import pytest
 
-from model import netlist
-from model.harmonics import MeasurementError
+from measure import netlist
+from measure.harmonics import MeasurementError
 
 
 def test_terminals_under_the_named_instance(cases):

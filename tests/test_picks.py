@@ -1,7 +1,7 @@
 import pytest
 
-from model import picks
-from model.harmonics import MeasurementError
+from measure import picks
+from measure.harmonics import MeasurementError
 
 
 def test_largest_in_both_orders():

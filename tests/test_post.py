@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from model import post
-from model.harmonics import MeasurementError
+from measure import post
+from measure.harmonics import MeasurementError
 
 BOLTZMANN_T0_200 = 1.380649e-23 * 290 * 200
 
@@ -118,7 +118,7 @@ def test_code_timing_must_be_given():
 
 
 def _plot(names, columns, name="Transient Analysis"):
-    from model.rawfile import Plot
+    from measure.rawfile import Plot
     return Plot("test", name, "real", names, np.column_stack(columns))
 
 

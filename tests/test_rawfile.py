@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import rawfile
+from measure import rawfile
 
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])

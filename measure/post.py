@@ -308,7 +308,7 @@ BENCHES = {"codes": codes, "noise": noise, "hd": hd, "core": core, "vce": vce, "
 
 def main(argv):
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print(f"usage: python -m model.post {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        print(f"usage: python -m measure.post {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:

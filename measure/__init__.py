@@ -1,0 +1,1 @@
+"""emblin measurement code: raw files, harmonics, picks, netlist walk and the testbenches' post steps."""

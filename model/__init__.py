@@ -1,1 +1,0 @@
-"""emblin measurement code and behavioural model."""

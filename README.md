@@ -146,7 +146,7 @@ an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signof
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | xschem | the leaf cells' schematics, netlisted with the kit's rc file through `xschemrc` |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy, scipy, pytest and matplotlib | the measurement code in model/, installed from PyPI into build/venv |
+| Python 3 with numpy, scipy, pytest and matplotlib | the measurement code in measure/ and the model in model/, installed from PyPI into build/venv |
 | make, patch, rsync | the build, and signoff's planted faults |
 | Magic | the core layout, in batch mode with the kit's magicrc |
 | KLayout's Python module (`$PYTHON_EXE`) | the EXTBlock fix-up of the core GDS and its picture |
@@ -182,7 +182,7 @@ an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signof
 | cells/ | one xschem schematic and symbol per block: bias, ef_in, gm, gain_fixed, core (gm and gain_fixed), vga, dac, cascode, ef_out |
 | top/emblin.spice | the top subcircuit `emblin INP INN OUTP OUTN G2 G1 G0 IREF VCC GND` |
 | benches/ | plain ngspice testbenches and their shared includes (source, quantiser load, reference, gain pins) |
-| model/ | the raw-file reader, the harmonic extractor and the post steps of the testbenches |
+| measure/ | the raw-file reader, the harmonic extractor, the picks and the post steps of the testbenches |
 | tests/ | pytest cases, self-made inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script of the core, the EXTBlock fix-up and the script that draws its picture |
 | signoff/ | the sign-off configurations (emblin.toml for the chain, core.toml for the drawn core), the copy of the locked rows and the list of open items |
