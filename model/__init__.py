@@ -1,0 +1,1 @@
+"""emblin behavioural model: stages fitted from testbench results and their cascade."""
