@@ -146,20 +146,16 @@ def delay_of(frequency, response):
 
 
 def transistor_figures(run, header, netlist):
-    """The chain with the drawn core: HD3 as the hd testbench, gain, noise figure and group delay ripple."""
+    """The chain with the drawn core: HD3 as the hd testbench, gain and group delay as codes, noise figure as noise."""
     figures = {}
     hd = post.hd(simulate("hd.sp", run / "hd", header, netlist))
     figures |= {"chain_hd3_dbc": hd["hd3_dbc"], "chain_output_mvpp": hd["output_mvpp"]}
-
-    folder = simulate("ac.sp", run / "ac", header, netlist)
-    sweep = rawfile.read_plot(folder / "ac.raw", "AC")
-    figures["chain_gain_db"] = 20 * np.log10(abs(post.at_frequency(sweep.scale, post.differential(sweep))))
 
     folder = simulate("codes.sp", run / "codes", header, netlist)
     codes = post.codes(folder)
     top = post.plots_named(folder / "codes.raw", "AC", CODES)[TOP]
     band, delay = np.real(top.scale), delay_of(np.real(top.scale), post.differential(top))
-    figures |= {"chain_span_db": codes["span_db"], "chain_gd_ps": float(np.interp(TONE, band, delay)) * 1e12,
+    figures |= {"chain_gain_db": codes["gain_code7_db"], "chain_span_db": codes["span_db"], "chain_gd_ps": float(np.interp(TONE, band, delay)) * 1e12,
                 "chain_gd_ripple_ps": float(np.max(delay) - np.min(delay)) * 1e12}
 
     figures["chain_nf_db"] = post.noise(simulate("noise.sp", run / "noise", header, netlist))["nf_db"]

@@ -42,9 +42,9 @@ xwire_loadn load_n 0 cparasitic C=15f
 xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
 .options reltol=1e-5 method=gear
+.save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 
 .control
-save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 set appendwrite
 
 * every code: the responses on a 10 MHz grid to past three times the band, and the noise of every
@@ -54,7 +54,7 @@ while index < 8
   alterparam code = $&index
   reset
   ac lin 600 10meg 6g
-  write model_ac.raw
+  write model_ac.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
   noise v(outp,outn) vsrcp lin 3 1.59g 1.61g 1
   setplot previous
   write model_noise.raw all
@@ -70,6 +70,6 @@ let amplitude = 0.2 / mag(v(outp) - v(outn))
 alterparam src_amp = $&amplitude
 reset
 tran 1.220703125p 20n 9.9n 1.220703125p
-write model_tran.raw
+write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 .endc
 .end
