@@ -42,7 +42,6 @@ xwire_loadn load_n 0 cparasitic C=15f
 xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
 .options reltol=1e-5 method=gear
-.save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 
 .control
 set appendwrite

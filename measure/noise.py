@@ -27,7 +27,7 @@ def device_totals(plot):
         raise MeasurementError(f"plot '{plot.name}' holds no device noise (was pts_per_summary given?)")
     whole = np.abs(np.real(plot["onoise_spectrum"]))
     summed = np.sqrt(sum(density ** 2 for density in totals.values()))
-    if not np.allclose(summed, whole, rtol=1e-3):
+    if not np.allclose(summed, whole, rtol=1e-3, atol=0):
         raise MeasurementError(f"device noise adds up to {summed} against onoise_spectrum {whole}")
     return totals
 
