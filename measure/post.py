@@ -69,7 +69,7 @@ def noise(folder):
     for plot in plots_named(folder / "noise.raw", "Noise Spectral", 8):
         figures.append(noise_figure_db(at_frequency(plot.scale, plot["inoise_spectrum"]).real))
     worst, code = picks.largest(figures)
-    return {"nf_db": worst, "nf_worst_code": code}
+    return {"nf_db": worst, "nf_worst_code": code} | {f"nf_code{index}_db": value for index, value in enumerate(figures)}
 
 
 def _terminals(folder):
