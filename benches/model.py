@@ -86,8 +86,8 @@ def fit_stages(folder):
     """The five stages at every code: responses and noise per code, cubics from the top code's transient."""
     sweeps = post.plots_named(folder / "model_ac.raw", "AC", CODES)
     noises = post.plots_named(folder / "model_noise.raw", "Noise Spectral", CODES)
-    transient = rawfile.read_plot(folder / "model_tran.raw", "Transient")
-    tones = [post.tone_amplitudes(transient, signal) for signal in ports(transient)]
+    transients = post.plots_named(folder / "model_tran.raw", "Transient", 2)
+    tones, high_tones = ([post.tone_amplitudes(plot, signal) for signal in ports(plot)] for plot in transients)
     if abs(abs(tones[-1][0]) / OUTPUT_PEAK - 1) > 0.02:
         raise MeasurementError(f"the fitting run's output is {2e3 * abs(tones[-1][0]):.1f} mVpp, not 400 mVpp")
 
@@ -114,7 +114,24 @@ def fit_stages(folder):
     for stages in chains[:TOP]:
         for stage, top in zip(stages, chains[TOP]):
             stage.cubic = top.cubic
-    return chains, shares, tones
+    return chains, shares, tones, high_tones
+
+
+def sign_checks(stages, tones, high_tones):
+    """How many cubics the compression at twice the amplitude agrees with, of those above -100 dBc.
+
+    Agreement is a positive projection of the compression's c3 on the fitted c3 (their phases less than
+    90 degrees apart), because only the sign is resolved at that level.
+    """
+    terms = cascade.hd3_terms(stages, TONE, OUTPUT_PEAK)
+    agreeing, checked = 0, 0
+    for index, (stage, term) in enumerate(zip(stages, terms)):
+        if abs(term) < 1e-5:
+            continue
+        compression = fit.compression_cubic(tones[index][0], tones[index + 1][0], high_tones[index][0], high_tones[index + 1][0])
+        checked += 1
+        agreeing += int((compression * np.conj(stage.cubic)).real > 0)
+    return agreeing, checked
 
 
 # figures
@@ -183,8 +200,9 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        chains, shares, tones = fit_stages(simulate("model.sp", run / "fit", header, netlist))
+        chains, shares, tones, high_tones = fit_stages(simulate("model.sp", run / "fit", header, netlist))
         figures = model_figures(chains)
+        figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = sign_checks(chains[TOP], tones, high_tones)
         chain, codes = transistor_figures(run, header, netlist)
     except (SimulationError, MeasurementError, ModelError, rawfile.RawFileError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

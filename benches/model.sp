@@ -66,7 +66,15 @@ alterparam code = 7
 reset
 ac lin 1 1.6g 1.6g
 let amplitude = 0.2 / mag(v(outp) - v(outn))
+let twice = 2 * amplitude
+set twice_amplitude = $&twice
 alterparam src_amp = $&amplitude
+reset
+tran 1.220703125p 20n 9.9n 1.220703125p
+write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
+
+* twice the amplitude (four times the power), for the sign of each cubic from the compression of its gain
+alterparam src_amp = $twice_amplitude
 reset
 tran 1.220703125p 20n 9.9n 1.220703125p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)

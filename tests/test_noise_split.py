@@ -45,11 +45,7 @@ def test_instance_of_a_device():
     assert noise.instance_of("rb") == "rb"
 
 
-UNCHECKED = pytest.mark.xfail(strict=True,
-                              reason="the sum check in device_totals has atol 1e-8 and passes any miss under 10 nV/sqrt(Hz)")
-
-
-@pytest.mark.parametrize("unit", [pytest.param(1e-9, marks=UNCHECKED), 1e-6])
+@pytest.mark.parametrize("unit", [1e-9, 1e-6])
 def test_totals_that_do_not_add_up_fail(unit):
     with pytest.raises(MeasurementError, match="adds up"):
         noise.device_totals(noise_plot(spectrum=90.0, unit=unit))
@@ -66,7 +62,8 @@ def test_plot_without_device_noise_fails():
 
 
 @pytest.mark.xfail(strict=True,
-                   reason="a device whose name extends another's by an underscore (rb, rb_bias) is taken for its generator")
+                   reason="a device whose name extends another's by an underscore (rb, rb_bias) is taken for its "
+                          "generator; the sum check then fails the run rather than passing it")
 def test_device_name_with_an_underscore_is_a_device():
     devices = {"rb": 84.0, "rb_bias": 13.0}
     totals = noise.device_totals(noise_plot(devices=devices, generators={}, spectrum=85.0))
