@@ -12,7 +12,7 @@ BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds layout layout-png clean
+.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds datasheet layout layout-png clean
 
 all: characterise
 
@@ -90,6 +90,18 @@ SEED_CORNERS := slow,cold_high,fast,fast_low
 vce-seeds: setup
 	signoff sim benches/crossings.toml hd --corner $(SEED_CORNERS) $(if $(JOBS),-j $(JOBS)) \
 	  --out build/signoff/vce-seeds > build/vce-seeds.log 2>&1; status=$$?; cat build/vce-seeds.log; exit $$status
+
+# The datasheet: runs its testbenches (benches/datasheet.toml) at the locked corners, hd_levels at tt
+# alone, and generates the PNGs of doc/ from them with doc/plots.py. By hand, never in CI.
+DATASHEET_BENCHES := model codes noise power
+DATASHEET_CORNERS := tt,slow,fast,cold_high
+
+datasheet: setup
+	signoff sim benches/datasheet.toml $(DATASHEET_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0 -j 4 \
+	  --out build/signoff/datasheet > build/datasheet.log 2>&1; status=$$?; cat build/datasheet.log; exit $$status
+	signoff sim benches/datasheet.toml hd_levels --corner tt --samples 0 -j 4 \
+	  --out build/signoff/datasheet-levels > build/datasheet-levels.log 2>&1; status=$$?; cat build/datasheet-levels.log; exit $$status
+	$(PYTHON) doc/plots.py build/signoff/datasheet build/signoff/datasheet-levels
 
 clean:
 	rm -rf build

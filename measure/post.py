@@ -302,8 +302,38 @@ def stability(folder):
     return {"dm_peak_db": dm_peak, "cm_peak_db": cm_peak, "dm_rin_min_ohm": dm_rin, "cm_rin_min_ohm": cm_rin}
 
 
+LEVEL_TOLERANCE = 0.02
+
+
+def deck_levels(deck):
+    """The output levels in V peak-to-peak that the deck's compose line asks for."""
+    found = re.findall(r"^\s*compose\s+levels\s+values\s+(.+)$", deck, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError("the deck gives no single compose line of levels")
+    try:
+        levels = [float(word) for word in found[0].split()]
+    except ValueError:
+        raise MeasurementError(f"garbled levels {found[0].strip()!r}") from None
+    if not levels or min(levels) <= 0 or len({round(level * 1e3) for level in levels}) != len(levels):
+        raise MeasurementError(f"levels must be positive and differ by 1 mV or more, got {levels}")
+    return levels
+
+
+def hd_levels(folder):
+    levels = deck_levels(netlist.read_texts(folder / "run.sp")[0])
+    figures = {}
+    for target, plot in zip(levels, plots_named(folder / "hd_levels.raw", "Transient", len(levels))):
+        amplitudes = tone_amplitudes(plot, differential(plot))
+        level = 2 * abs(amplitudes[0])
+        name = f"{target * 1e3:.0f}mvpp"
+        if abs(level / target - 1) > LEVEL_TOLERANCE:
+            raise MeasurementError(f"output fundamental {level * 1e3:.1f} mVpp is not within 2 % of {name}")
+        figures |= {f"hd3_{name}_dbc": harmonics.distortion_dbc(amplitudes, 3), f"output_{name}_mvpp": level * 1e3}
+    return figures
+
+
 BENCHES = {"codes": codes, "noise": noise, "hd": hd, "core": core, "vce": vce, "function": function, "stability": stability,
-           "startup": startup}
+           "startup": startup, "hd_levels": hd_levels}
 
 
 def main(argv):
