@@ -1,0 +1,221 @@
+# emblin datasheet (first cut)
+
+emblin is a fully differential, current-mode IF amplifier chain on IHP SG13G2 for the forward path of a
+bandpass delta-sigma converter. It takes a 1.6 GHz signal from a 200 ohm differential source and drives
+the quantiser's input pair with about 23 dB of gain at the top code. A 3-bit code on G2 to G0 sets the
+gain over a span of about 5.7 dB. An emitter follower buffers the input, a degenerated pair turns it into
+a current, two Gilbert gain cells (gain_fixed, and the vga with its DAC) scale that current, and a cascode
+with the output follower turns it back into a voltage.
+
+Every figure below is marked with the netlist it comes from:
+
+| mark | netlist |
+|---|---|
+| extracted | the transistor chain with the drawn core (gm and gain_fixed) extracted by Magic with capacitance only, and the other blocks as schematics with estimated wire loads |
+| model | the behavioural model, a cascade of five fitted stages (ef_in, gm, gain_fixed, vga, and cascode with ef_out), fitted at the same corner |
+| schematic | the schematic netlists alone |
+
+The simulated figures come from two runs of `make datasheet` on commit 32895d5, which took 14 minutes on
+this machine's 8 cores:
+
+| run | command | folder |
+|---|---|---|
+| D1 | `signoff sim benches/datasheet.toml model codes noise power --corner tt,slow,fast,cold_high --samples 0 -j 4` | build/signoff/datasheet |
+| D2 | `signoff sim benches/datasheet.toml hd_levels --corner tt --samples 0 -j 4` | build/signoff/datasheet-levels |
+
+The plots are drawn from the same two folders by doc/plots.py. The sign-off of every locked row is the
+README's, under Results, and the runs here do not replace it.
+
+## Ports
+
+| pin | type | function |
+|---|---|---|
+| INP, INN | analog input | differential IF input, AC coupled. The pins self-bias at about VCC - 0.1 V (2.396 V at tt, run D1) through about 3 kohm. |
+| OUTP, OUTN | analog output | differential output into the quantiser's input pair. The output common mode is 1.135 V at tt (run D1), inside the 0.75 to 1.35 V that the design review of the emblin plan gives (finding R5). |
+| G2, G1, G0 | digital input | gain code, G2 the most significant bit, driven to 0 V or VCC in every testbench. Code 7 gives the highest gain. |
+| IREF | analog input | reference current. An external sink draws 200 uA from the pin, which sits at 1.25 V at tt (run D1). |
+| VCC | supply | 2.5 V nominal |
+| GND | ground | |
+
+The top subcircuit is `emblin INP INN OUTP OUTN G2 G1 G0 IREF VCC GND` (top/emblin.spice).
+
+emblin has no logic. The gain pins drive the DAC switches through inverters, so the chain has no OpenROAD
+flow and no logic fault, and its specification rows judge it on transistors.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VCC | 2.375 to 2.625 V, 2.5 V nominal |
+| temperature | -20 to 85 C, 27 C nominal |
+| reference current into IREF | 200 uA |
+| source | 200 ohm differential (2 x 100 ohm), AC coupled through 2 x 2 nF |
+| load | the quantiser's input pair: an sg13_hv_pmos pair with a 200 uA PMOS mirror tail, 2 kohm drains and 200 fF of cap_cmim on each gate |
+| tone | 1.6 GHz, band 1.5 to 1.7 GHz |
+| gain pins | driven through 1 kohm each |
+
+The four corners below are the specification's locked corners. Every table gives all four, unless it says
+otherwise.
+
+| corner | MOS | HBT | resistors | capacitors | VCC | temperature |
+|---|---|---|---|---|---|---|
+| tt | tt | typical | typical | typical | 2.5 V | 27 C |
+| slow | ss | wcs | wcs | wcs | 2.375 V | -20 C |
+| fast | ff | bcs | bcs | bcs | 2.625 V | 85 C |
+| cold_high | tt | wcs | bcs | typical | 2.625 V | -20 C |
+
+## Gain
+
+The gain is taken from the source EMF to OUTP - OUTN at 1.6 GHz. The transistor figures come from the codes
+testbench, the model's from the stage responses of each code at tt (run D1).
+
+| code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
+|---|---|---|---|---|---|
+| 0 | 17.79 | 18.93 | 16.39 | 17.88 | 17.69 |
+| 1 | 18.98 | 20.07 | 17.62 | 19.01 | 18.88 |
+| 2 | 19.99 | 21.03 | 18.67 | 19.96 | 19.89 |
+| 3 | 20.87 | 21.85 | 19.59 | 20.78 | 20.77 |
+| 4 | 21.64 | 22.58 | 20.41 | 21.50 | 21.54 |
+| 5 | 22.33 | 23.22 | 21.13 | 22.13 | 22.23 |
+| 6 | 22.95 | 23.80 | 21.79 | 22.70 | 22.85 |
+| 7 | 23.51 | 24.32 | 22.39 | 23.22 | 23.41 |
+| span, code 7 over code 0 | 5.72 | 5.38 | 6.00 | 5.34 | 5.72 |
+| smallest step | 0.56 | 0.52 | 0.60 | 0.51 | |
+
+The specification asks for 20 to 26 dB at the top code, a span of at least 3 dB and a gain that rises
+with every code. The model stays 0.10 dB below the transistor chain at every code at tt. Note that its
+fitting deck has the schematic gm and gain_fixed with the extracted capacitance of the core's nets as lumped
+loads, where the chain has the extracted core, and we have not separated this from the fitting error.
+
+![gain against code](gain_codes.png)
+
+## Linearity
+
+HD3 is taken at the top code from a transient FFT over 16 cycles of 1.6 GHz, with the source level set from
+the small-signal gain for the wanted output level. At 400 mVpp differential out (run D1, the hd testbench as
+run by the model testbench, and the model's cascade at the same corner):
+
+| corner | HD3, extracted (dBc) | HD3, model (dBc) | model less extracted (dB) |
+|---|---|---|---|
+| tt | -67.0 | -67.7 | -0.7 |
+| slow | -69.0 | -69.5 | -0.5 |
+| fast | -63.9 | -64.7 | -0.8 |
+| cold_high | -66.5 | -67.3 | -0.8 |
+
+The limit is -60 dBc at every corner, and the stretch target of -70 dBc at tt is missed by 3.0 dB. The
+model agrees with the transistors to within 0.8 dB, inside the 3 dB that the specification allows at tt.
+
+HD3 against the output level at tt comes from the hd_levels testbench (run D2), which runs one transient per
+level, and from the model of run D1 at the measured level:
+
+| output level, extracted (mVpp) | HD3, extracted (dBc) | HD3, model (dBc) |
+|---|---|---|
+| 100.0 | -91.2 | -91.8 |
+| 200.0 | -79.1 | -79.8 |
+| 399.8 | -67.0 | -67.7 |
+| 599.1 | -59.7 | -60.7 |
+| 797.7 | -54.4 | -55.7 |
+
+The model holds one cubic term per stage, fitted at 400 mVpp, so its HD3 rises by 40 dB a decade of level.
+The transistor chain follows it to within 0.7 dB up to 400 mVpp and rises faster above, where the model
+reads 1.0 dB low at 600 mVpp and 1.3 dB low at 800 mVpp.
+
+![HD3 against output level](hd3_level.png)
+
+## Noise
+
+The noise figure is taken at 1.6 GHz against the source's 200 ohm at 290 K, whatever the corner
+temperature. The transistor figures come from the noise testbench (`.noise`), the model's from Friis's sum
+over its stages at tt (run D1).
+
+| code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
+|---|---|---|---|---|---|
+| 0 | 9.42 | 9.14 | 9.83 | 8.81 | 9.47 |
+| 1 | 9.09 | 8.84 | 9.47 | 8.53 | 9.13 |
+| 2 | 8.86 | 8.63 | 9.22 | 8.33 | 8.90 |
+| 3 | 8.69 | 8.48 | 9.04 | 8.18 | 8.73 |
+| 4 | 8.56 | 8.35 | 8.92 | 8.06 | 8.60 |
+| 5 | 8.47 | 8.26 | 8.82 | 7.97 | 8.50 |
+| 6 | 8.40 | 8.19 | 8.75 | 7.90 | 8.43 |
+| 7 | 8.36 | 8.14 | 8.71 | 7.85 | 8.39 |
+
+The limit is 12 dB at every code. The noise figure is highest at code 0, where the vga gives least gain
+and the stages behind it count most.
+
+![noise figure against code](noise_figure.png)
+
+## Group delay
+
+The group delay is taken from the phase of the gain on a 10 MHz grid. The transistor figures come from the
+codes testbench and the model's from its cascade at the top code (run D1). The ripple is the largest less
+the smallest delay across 1.5 to 1.7 GHz at the top code.
+
+| corner | at 1.6 GHz, top code, extracted (ps) | largest over the codes, extracted (ps) | ripple, extracted (ps) | at 1.6 GHz, model (ps) | ripple, model (ps) |
+|---|---|---|---|---|---|
+| tt | 59.3 | 59.3 | 0.48 | 56.9 | 0.24 |
+| slow | 66.4 | 66.4 | 0.80 | 64.3 | 0.49 |
+| fast | 54.0 | 54.0 | 0.23 | 51.3 | 0.06 |
+| cold_high | 57.9 | 57.9 | 0.33 | 55.9 | 0.13 |
+
+The limit is 120 ps at every code. The top code has the most delay at every corner. The model reads 2.0 to
+2.7 ps low, which is of the size that the lumped core capacitance of its fitting deck could explain (not
+checked).
+
+![group delay against frequency at the top code](group_delay.png)
+
+## Power
+
+Supply power at the top code, including the reference current, averaged over 3 ns of a transient (power
+testbench, run D1):
+
+| corner | power, extracted (mW) |
+|---|---|
+| tt | 69.2 |
+| slow | 63.5 |
+| fast | 74.7 |
+| cold_high | 73.4 |
+
+The specification limits the power to 90 mW at tt.
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| core (gm and gain_fixed with their mirrors) | 21547 um2, 116.4 x 185.0 um | extracted: the bounding box of build/layout/core.gds from `make layout` on commit 32895d5, read with KLayout |
+| whole chain | about 78000 um2 (0.08 mm2) | schematic, an estimate |
+
+Only the core is drawn, so the chain's area is estimated from the schematics. Each device was given a
+footprint: 6.7 x 7.11 um for an npn13G2 (the kit's cell), (W/ng + 1 um) x (ng (L + 0.7 um) + 0.7 um) for a
+MOS device, (W + 0.4 um) x (L + 2 um) for an rppd resistor and (W + 1.2 um) x (L + 1.2 um) for a cap_cmim
+capacitor. In the core, the drawn area is 2.98 times the footprints of its devices other than the
+capacitor, which covers wiring, dummies and spacing. The other blocks (bias, ef_in, the vga with its DAC,
+cascode and ef_out) were given the same factor on their devices and their capacitors at their own
+footprint. The quantiser and the pads are not included. The estimate gives bias 6500, ef_in 5000, vga
+27200, cascode 8600 and ef_out 9100 um2, and it will be replaced by the layout's figure when the rest of
+the chain is drawn.
+
+## Model figures
+
+The model testbench fits its five stages at each corner (run D1): the response of each stage over 10 MHz
+to 6 GHz at every code, one cubic term per stage from the top code's transient at 400 mVpp out, and each
+stage's noise from `.noise`. The figures below come from the cascade of those stages at the top code,
+except the noise figure, which is the largest over the codes. IM3 is the larger of the two third-order
+products, in dBc of one tone, for two equal tones whose sum peaks at 400 mVpp, taken over every pair of
+tones on a 20 MHz grid across 1.5 to 1.7 GHz. At every corner the worst pair is 1.5 and 1.7 GHz.
+
+| corner | gain (dB) | HD3 at 400 mVpp (dBc) | IM3, worst in band (dBc) | NF, worst code (dB) | group delay at 1.6 GHz (ps) | group-delay ripple (ps) |
+|---|---|---|---|---|---|---|
+| tt | 23.41 | -67.7 | -70.7 | 9.47 | 56.9 | 0.24 |
+| slow | 24.19 | -69.5 | -72.4 | 9.20 | 64.3 | 0.49 |
+| fast | 22.32 | -64.7 | -67.6 | 9.86 | 51.3 | 0.06 |
+| cold_high | 23.13 | -67.3 | -70.1 | 8.85 | 55.9 | 0.13 |
+
+The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. The model's
+share of HD3 by stage shows where the distortion comes from. At tt the gm stage gives -71.2 dBc, the vga
+-71.4 dBc, ef_out -74.2 dBc, gain_fixed -83.8 dBc and ef_in -114.4 dBc, and the shares add as phasors.
+
+## Not covered yet
+
+HD3 against level is run at tt only. HD2 under mismatch, Vce, stability and start-up are covered by the
+sign-off run in the README and by the records of runs outside CI, not here. No figure of this datasheet
+comes from a measured chip.
