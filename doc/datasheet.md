@@ -15,8 +15,8 @@ Every figure below is marked with the netlist it comes from:
 | model | the behavioural model, a cascade of five fitted stages (ef_in, gm, gain_fixed, vga, and cascode with ef_out), fitted at the same corner |
 | schematic | the schematic netlists alone |
 
-The simulated figures come from two runs of `make datasheet` on commit 32895d5, which took 14 minutes on
-this machine's 8 cores:
+The simulated figures come from one `make datasheet` on commit 32895d5, which took 14 minutes on this
+machine's 8 cores. It makes two runs of `signoff sim`:
 
 | run | command | folder |
 |---|---|---|
