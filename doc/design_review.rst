@@ -104,7 +104,9 @@ to their exact figures.
      - Fit the complex third harmonic at the operating level after dividing out H(3f)/H(f)^3, with a
        fixed step of at most T/512 and reltol of 1e-5 or less; compression at four times the level only
        confirms the sign.
-     - pytest with a known cubic and a swapped sign; model_hd3 at tt (the model is not built yet)
+     - tests/test_model_fit.py (cubics at -80 and -60 dBc within 0.5 dB, both signs) and
+       tests/test_model_cascade.py (swapped sign); model_hd3 at tt and hd3_model at every corner; the
+       model testbench prints how many cubics the compression at twice the amplitude agrees with
 
 The reviewers found these sound: the DC levels at typical, the ef_in and gm Vce near 1.0 V, the tail
 compliance at slow (0.43 to 0.51 V), the gm HD3 formula, the gain-cell noise terms, a noise figure of

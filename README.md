@@ -15,6 +15,9 @@ into a voltage.
  IREF 200 uA --> bias --> one 100 uA reference per block, VCM_IN = VCC - 0.1 V
 ```
 
+emblin has no logic. The gain pins drive the DAC switches through inverters, so the chain has no OpenROAD
+flow and no logic fault, and the specification's rows judge it on transistors.
+
 ## Results
 
 The core (gm and gain_fixed with their mirrors) is drawn, and every chain testbench simulates its extracted
@@ -61,8 +64,21 @@ drawn (doc/core_limits.md).
 | area | 21547 um2 (116.4 x 185.0 um) | | |
 
 Unlocked figures of the vce and startup testbenches, at every corner, and the seed sweeps at slow,
-cold_high, fast and fast_low are in doc/records.md. The behavioural model, its rows and planted fault, and
-the datasheet are not built yet, and signoff/pending lists them.
+cold_high, fast and fast_low are in doc/records.md.
+
+The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
+its testbench, `signoff sim signoff/emblin.toml model` at each corner on commit b0d3ca3 (runs
+build/runs/model5 at tt, model_fast and model_sc at the other corners, with the same circuits and the same
+figures as commit 033c81f), and every transistor figure beside them is the chain with the drawn core.
+
+| model figure | tt | worst corner | limit |
+|---|---|---|---|
+| the model's HD3 less the transistor chain's, magnitude | 0.74 dB | | at most 3 dB, at tt |
+| the model's chain HD3 at 400 mVpp out, top code | -67.7 dBc | -64.7 dBc fast | at most -60 dBc |
+| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -70.7 dBc | -67.6 dBc fast | at most -65 dBc (stretch) |
+
+The datasheet (doc/datasheet.md) gives the gain and noise figure of every code, HD3 against output level,
+the group delay, the power and the area at the four corners, each marked model, schematic or extracted.
 
 ## Core layout
 
@@ -123,6 +139,32 @@ figures before and after the signal buses were thinned out.
 
 ![core layout](doc/core_layout.png)
 
+## Behavioural model
+
+The model in model/ describes each of the five stages (ef_in, gm, gain_fixed, vga, and the cascode with
+ef_out and its loads) as y = H(f) applied to x + c3 x^3. H is tabulated from AC on a 10 MHz grid from
+10 MHz to 6 GHz, past three times the band, and c3 is complex and referred to the stage's input. The
+stage also carries its own noise referred to its input. The cascade (model/cascade.py) gives the chain's
+HD3 at any output level, two-tone IM3 at 2 f1 - f2 and 2 f2 - f1 for every pair of tones on a 20 MHz grid
+across the band, the noise figure by Friis's sum against 200 ohm at 290 K, and the group delay and its
+ripple. The formulas stand beside the code.
+
+The fits come from one deck, benches/model.sp, which is the chain with a 0 V probe at every current port,
+so each stage is driven by the block before it and loaded by the block after it. Because the drawn core
+has no break between gm and gain_fixed, the deck has their schematic cells with the extracted capacitance
+of the drawn core's nets between them and of its outputs. Each code gets an AC sweep and a `.noise` run
+whose per-device noise is summed by block (measure/noise.py). The top code then gets a transient at
+400 mVpp out, with the step held to T/512 and reltol at 1e-5, and each stage's cubic comes from the complex
+third harmonics of its input and output after its own H(3f) is divided out:
+c3 = 4 (Y3 / H(3f) - X3) / X1^3. A second transient at twice the amplitude checks the sign of each cubic
+from the compression of its gain. The testbench (benches/model.py) then runs the hd, codes and noise decks
+on the chain with the drawn core, and prints the model's figures beside the transistors'.
+
+The model sets the chain's HD3 on the vga, whose nearly imaginary cubic comes from the capacitance of its
+collector node under the log swing of the cascode emitters (notes "model: the cascade against the
+transistor chain"). A narrower bleed, tried for the -70 dBc stretch target, gained 0.6 to 0.8 dB and was
+not taken (notes "HD3 stretch at tt: a narrower bleed").
+
 ## Commands
 
 | command | what it does |
@@ -133,6 +175,7 @@ figures before and after the signal buses were thinned out.
 | `make layout-png` | renders doc/core_layout.png from that GDS with KLayout (layout/core_png.py) |
 | `make crossings` | runs the shortest testbenches at the corners that the specification's ranges allow beyond the locked four (benches/crossings.toml) |
 | `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
+| `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
 CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 941dd8c with
 an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signoff run` on signoff/core.toml
@@ -181,10 +224,11 @@ an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signof
 |---|---|
 | cells/ | one xschem schematic and symbol per block: bias, ef_in, gm, gain_fixed, core (gm and gain_fixed), vga, dac, cascode, ef_out |
 | top/emblin.spice | the top subcircuit `emblin INP INN OUTP OUTN G2 G1 G0 IREF VCC GND` |
-| benches/ | plain ngspice testbenches and their shared includes (source, quantiser load, reference, gain pins) |
-| measure/ | the raw-file reader, the harmonic extractor, the picks and the post steps of the testbenches |
+| benches/ | plain ngspice testbenches and their shared includes (source, quantiser load, reference, gain pins), and the model testbench (model.py with its deck model.sp) |
+| measure/ | the raw-file reader, the harmonic extractor, the picks, the per-device noise split and the post steps of the testbenches |
+| model/ | the behavioural model: a stage (stage.py), its fits (fit.py) and the cascade (cascade.py) |
 | tests/ | pytest cases, self-made inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | the Magic script of the core, the EXTBlock fix-up and the script that draws its picture |
 | signoff/ | the sign-off configurations (emblin.toml for the chain, core.toml for the drawn core), the copy of the locked rows and the list of open items |
-| doc/ | the design review of the architecture, and the records of runs made outside CI |
+| doc/ | the datasheet with its plots and their generator (plots.py), the design review of the architecture, and the records of runs made outside CI |
 | notes/ | one short note per design failure met, with its cause and fix |
