@@ -59,8 +59,9 @@ def inline(path):
 
 
 # signoff's own .spiceinit (one thread, the kit's OSDI models) reaches ngspice through SPICE_USERINIT_DIR
+# A singular matrix that gmin stepping recovers from is only a warning, so it is not among these.
 ERRORS = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|is not a valid|"
-                    r"undefined parameter|unable to open|singular matrix|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
+                    r"undefined parameter|unable to open|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
 
 
 def simulate(deck, folder, header, netlist):

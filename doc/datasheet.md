@@ -1,4 +1,4 @@
-# emblin datasheet (first cut)
+# emblin datasheet
 
 emblin is a fully differential, current-mode IF amplifier chain on IHP SG13G2 for the forward path of a
 bandpass delta-sigma converter. It takes a 1.6 GHz signal from a 200 ohm differential source and drives
