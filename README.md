@@ -22,9 +22,10 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 
 The core (gm and gain_fixed with their mirrors) is drawn, and every chain testbench simulates its extracted
 layout (capacitance only) inside the schematic chain. The other blocks are schematics with estimated wire
-loads. The chain figures below come from `signoff run signoff/emblin.toml -j 6` on commit e151583 (run
-build/runs/main/full, SIGNOFF OPEN with only the model rows open), at tt (2.5 V, 27 C) and at the worst
-of the four locked corners. The limits are the specification's.
+loads. The chain figures below come from the CI run (`make test`) on a fresh clone of commit 6f289c5,
+where signoff/emblin.toml gave SIGNOFF PASS, at tt (2.5 V, 27 C) and at the worst of the four locked
+corners. Every row had the same value in `signoff run signoff/emblin.toml -j 6` on commit e151583 (run
+build/runs/main/full), the circuits being unchanged since. The limits are the specification's.
 
 | figure | tt | worst corner | limit | netlist |
 |---|---|---|---|---|
@@ -67,9 +68,8 @@ Unlocked figures of the vce and startup testbenches, at every corner, and the se
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench, `signoff sim signoff/emblin.toml model` at each corner on commit b0d3ca3 (runs
-build/runs/model5 at tt, model_fast and model_sc at the other corners, with the same circuits and the same
-figures as commit 033c81f), and every transistor figure beside them is the chain with the drawn core.
+its testbench in the same CI run of commit 6f289c5, and every transistor figure beside them is the chain
+with the drawn core.
 
 | model figure | tt | worst corner | limit |
 |---|---|---|---|
@@ -165,6 +165,23 @@ collector node under the log swing of the cascode emitters (notes "model: the ca
 transistor chain"). A narrower bleed, tried for the -70 dBc stretch target, gained 0.6 to 0.8 dB and was
 not taken (notes "HD3 stretch at tt: a narrower bleed").
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilds and runs
+against the row that must catch it. Each patch begins by saying that it is a deliberate test bug.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| dac_weights_swapped | signoff/emblin.toml | the gain pins G1 and G2 exchanged at the inputs of the DAC bit inverters, so bit 1 steers four units and bit 2 two | gain_monotonic |
+| gain_fixed_ballast_length | signoff/emblin.toml | the gain_fixed pair's ballast drawn at 18.5 um instead of 1.85 um, so the diodes no longer cancel the pair's exponential | hd3_model, the model's HD3 |
+| pair_collector_swapped | signoff/core.toml | one gain_fixed pair collector strapped to the other output in the layout | lvs |
+
+The ballast slip is in a cell that the chain testbenches simulate only as the drawn core, so the model's
+fit deck, which has the schematic gain_fixed, is what sees it. The model testbench on patched copies of
+commit 6bf95ed gave -47.9, -50.9, -46.7 and -47.3 dBc at tt, slow, fast and cold_high with this slip. Of the
+other slips tried, a pair ballast at four times its length reached -59.7 dBc at tt and -61.1 dBc at slow,
+and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit to be relied on.
+
 ## Commands
 
 | command | what it does |
@@ -177,9 +194,13 @@ not taken (notes "HD3 stretch at tt: a narrower bleed").
 | `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 941dd8c with
-an empty HOME it took 8 min 47 s on this machine's 8 cores: pytest, then `signoff run` on signoff/core.toml
-(SIGNOFF PASS) and on signoff/emblin.toml (SIGNOFF OPEN, with only the model rows open).
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 6f289c5 with
+an empty HOME it took 21 min 26 s on this machine's 8 cores (107 CPU minutes): pytest, then `signoff run`
+on signoff/core.toml (SIGNOFF PASS, the layout fault caught) and on signoff/emblin.toml (SIGNOFF PASS, all
+17 rows met at every corner, the DAC and the model faults caught), then the open items. The model
+testbench takes about 4 CPU minutes a corner, and its fault reruns it at every corner. pytest has one
+listed miss, marked xfail: measure/noise.py takes a device whose name extends another's by an underscore
+(rb and rb_bias) for that device's noise generator, and the run then fails its sum check instead of passing.
 
 ## Tools
 

@@ -29,6 +29,14 @@ figures below. The start-up testbench has no row, so `signoff run` leaves it out
 The gain keeps 1.68 dB to the 26 dB limit at slow and 2.39 dB to the 20 dB limit at fast. The extracted
 core added 0.1 dB at slow against the schematic core, so the slow margin stays under the plan's 2 dB.
 
+### Model and datasheet
+
+`make datasheet` (runs D1 and D2 of doc/datasheet.md, on commit 32895d5, whose circuits are those of
+e151583) ran the model, codes, noise and power testbenches at the four locked corners and HD3 at five output
+levels at tt. Its figures are in the datasheet. One attempt at the HD3 stretch target at tt, a bleed of half
+the drain capacitance, gave -67.75 dBc on the transistor chain and was not taken (notes "HD3 stretch at tt:
+a narrower bleed"). The search for the model's planted fault is in the README, under Planted faults.
+
 ### Crossings of the specification's ranges
 
 `make crossings JOBS=6` runs the ac, codes, hd (nominal only), noise, vce, stability and startup testbenches

@@ -10,8 +10,7 @@ deck uses their schematic cells with only the extracted capacitance of the nets 
 core outputs (63 and 36 fF a side). The rest of the drawn core's capacitance (emitters, tails, bases) is
 not in the model.
 
-Figures from `signoff sim signoff/emblin.toml model` on commit 033c81f (runs build/runs/model3, model_fast
-and model_sc), with the bench's sign check added on the next commit (run build/runs/model5, same figures).
+Figures from the model testbench in the CI run (`make test`) on a fresh clone of commit 6f289c5.
 
 | figure | tt model | tt transistors | slow | fast | cold_high |
 |---|---|---|---|---|---|
@@ -59,8 +58,9 @@ lower than -68.2 dBc at tt, so no memoryless predistortion reaches the stretch t
 
 ## Sign check
 
-At twice the amplitude (four times the power), the gain compression of gm gives c3 = -6.96 - 0.28j per
-V^2 against the fit's -7.44 - 0.61j, and gain_fixed and vga agree with their fits within 11 and 37 degrees.
-ef_out does not (98 degrees): at 800 mVpp its gain change is set by the trough of the swing, where the
-cascode and the vga pair run further into forward bias, not by its cubic. The testbench prints
-cubic_signs_agreeing = 3 of cubic_signs_checked = 4 at tt.
+At twice the amplitude (four times the power), the gain compression of gm at tt gives c3 = -6.96 - 0.28j
+per V^2 against the fit's -7.44 - 0.61j, and gain_fixed and vga agree with their fits within 11 and 37
+degrees (from the fit deck's raw files of the tt run of commit b0d3ca3, build/runs/model5, whose figures
+equal the CI run's). ef_out does not (98 degrees): its gain change at 800 mVpp is not that of its cubic
+alone, and the cause has not been run down. The testbench prints
+cubic_signs_agreeing = 3 of cubic_signs_checked = 4 at tt, slow and cold_high, and 4 of 4 at fast.
