@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import harmonics, noise, post, rawfile  # noqa: E402
+from measure import noise, post, rawfile  # noqa: E402
 from measure.harmonics import MeasurementError  # noqa: E402
 from model import cascade, fit  # noqa: E402
 from model.stage import ModelError  # noqa: E402
@@ -58,14 +58,16 @@ def inline(path):
     return lines
 
 
-# signoff's own .spiceinit (one thread, the kit's OSDI models) reaches ngspice through SPICE_USERINIT_DIR
 # A singular matrix that gmin stepping recovers from is only a warning, so it is not among these.
 ERRORS = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|timestep too small|no such command|is not a valid|"
                     r"undefined parameter|unable to open|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
 
 
 def simulate(deck, folder, header, netlist):
-    """Runs one of the project's decks in its own folder, with the corner's header and cells."""
+    """Runs one of the project's decks in its own folder, with the corner's header and cells.
+
+    signoff's own .spiceinit (one thread, the kit's OSDI models) reaches ngspice through SPICE_USERINIT_DIR.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     lines = inline(ROOT / "benches" / deck)
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n")
