@@ -95,7 +95,7 @@ def fit_stages(folder):
         raise MeasurementError(f"the fitting run's output is {2e3 * abs(tones[-1][0]):.1f} mVpp, not 400 mVpp")
 
     chains, shares = [], []
-    for sweep, noise_plot in zip(sweeps, noises):
+    for code, (sweep, noise_plot) in enumerate(zip(sweeps, noises)):
         frequency = np.real(sweep.scale)
         signals = ports(sweep)
         output = signals[-1]
@@ -107,7 +107,7 @@ def fit_stages(folder):
             to_output = post.at_frequency(frequency, output / signals[index])
             density = np.interp(TONE, noise_frequency, groups[name])
             stages.append(fit.stage(name, frequency, signals[index], signals[index + 1],
-                                    tones[index], tones[index + 1], TONE,
+                                    tones[index] if code == TOP else None, tones[index + 1], TONE,
                                     fit.input_noise(density, to_output), input_unit, output_unit))
         chains.append(stages)
         whole = np.interp(TONE, noise_frequency, np.abs(np.real(noise_plot["onoise_spectrum"])))

@@ -160,14 +160,18 @@ def finish(figure_, axes):
     return figure_
 
 
-def gain_plot(folders, model):
-    figure_, axes = new_plot("gain at 1.6 GHz (dB)", "gain code")
+def code_plot(folders, bench, figure, model_values, ylabel):
+    """A figure against code at every corner, with the model's at tt."""
+    figure_, axes = new_plot(ylabel, "gain code")
     codes = np.arange(CODES)
     for corner in CORNERS:
-        axes.plot(codes, per_code(folders, "codes", corner, "gain_code{code}_db"), "o-", color=COLOURS[corner],
-                  label=f"{corner}, extracted")
-    axes.plot(codes, model.gains_db(), "x", color="black", markersize=9, label="tt, model")
+        axes.plot(codes, per_code(folders, bench, corner, figure), "o-", color=COLOURS[corner], label=f"{corner}, extracted")
+    axes.plot(codes, model_values, "x", color="black", markersize=9, label="tt, model")
     return finish(figure_, axes)
+
+
+def gain_plot(folders, model):
+    return code_plot(folders, "codes", "gain_code{code}_db", model.gains_db(), "gain at 1.6 GHz (dB)")
 
 
 def hd3_plot(folders, model):
@@ -181,13 +185,7 @@ def hd3_plot(folders, model):
 
 
 def noise_plot(folders, model):
-    figure_, axes = new_plot("noise figure at 1.6 GHz (dB)", "gain code")
-    codes = np.arange(CODES)
-    for corner in CORNERS:
-        axes.plot(codes, per_code(folders, "noise", corner, "nf_code{code}_db"), "o-", color=COLOURS[corner],
-                  label=f"{corner}, extracted")
-    axes.plot(codes, model.noise_figures_db(), "x", color="black", markersize=9, label="tt, model")
-    return finish(figure_, axes)
+    return code_plot(folders, "noise", "nf_code{code}_db", model.noise_figures_db(), "noise figure at 1.6 GHz (dB)")
 
 
 def delay_plot(folders, model):
