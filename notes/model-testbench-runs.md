@@ -12,9 +12,10 @@ printed "Warning: singular matrix" before it converged.
 ## Cause
 
 signoff hands its own `.spiceinit` (one thread and the kit's OSDI models) to ngspice through
-SPICE_USERINIT_DIR, and a `.spiceinit` in the working folder is read in its place. A `.save` line limits
-the noise analysis to the saved vectors too, which leaves it nothing. The testbench's list of error lines
-took "singular matrix" for an error, where ngspice recovers from it.
+SPICE_USERINIT_DIR. With the folder's own `.spiceinit` present, the OSDI models were not loaded in that
+run, and without it they were. With the `.save` line, ngspice reported that it had saved nothing for
+`.noise`, and without it the noise runs completed. The testbench's list of error lines took "singular
+matrix" for an error, where ngspice recovers from it.
 
 ## Fix
 
