@@ -90,6 +90,7 @@ def fit_stages(folder):
     sweeps = post.plots_named(folder / "model_ac.raw", "AC", CODES)
     noises = post.plots_named(folder / "model_noise.raw", "Noise Spectral", CODES)
     transients = post.plots_named(folder / "model_tran.raw", "Transient", 2)
+    devices = noise.listed_devices(folder / "model_devices.txt")
     tones, high_tones = ([post.tone_amplitudes(plot, signal) for signal in ports(plot)] for plot in transients)
     if abs(abs(tones[-1][0]) / OUTPUT_PEAK - 1) > 0.02:
         raise MeasurementError(f"the fitting run's output is {2e3 * abs(tones[-1][0]):.1f} mVpp, not 400 mVpp")
@@ -99,7 +100,7 @@ def fit_stages(folder):
         frequency = np.real(sweep.scale)
         signals = ports(sweep)
         output = signals[-1]
-        totals = noise.device_totals(noise_plot)
+        totals = noise.device_totals(noise_plot, devices)
         groups = noise.by_instance(totals, {name: instances for name, _, _, instances in STAGES} | OTHERS)
         noise_frequency = np.real(noise_plot.scale)
         stages = []

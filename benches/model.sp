@@ -45,6 +45,7 @@ xwire_outn outn 0 cparasitic C=10f
 
 .control
 set appendwrite
+listing e > model_devices.txt
 
 * every code: the responses on a 10 MHz grid to past three times the band, and the noise of every
 * device at the output around the tone
