@@ -47,14 +47,20 @@ xwire_outn outn 0 cparasitic C=10f
 set appendwrite
 listing e > model_devices.txt
 
+* The sweeps and transients save only the ports, because with every node and branch kept the deck
+* grew to 1.8 GB at cold_high. A save list leaves .noise without data, so it is deleted before each
+* noise run, and reset drops it, so it is given again after each reset.
+
 * every code: the responses on a 10 MHz grid to past three times the band, and the noise of every
 * device at the output around the tone
 let index = 0
 while index < 8
   alterparam code = $&index
   reset
+  save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
   ac lin 600 10meg 6g
   write model_ac.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
+  delete all
   noise v(outp,outn) vsrcp lin 3 1.59g 1.61g 1
   setplot previous
   write model_noise.raw all
@@ -71,12 +77,14 @@ let twice = 2 * amplitude
 set twice_amplitude = $&twice
 alterparam src_amp = $&amplitude
 reset
+save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 tran 1.220703125p 20n 9.9n 1.220703125p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 
 * twice the amplitude (four times the power), for the sign of each cubic from the compression of its gain
 alterparam src_amp = $twice_amplitude
 reset
+save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 tran 1.220703125p 20n 9.9n 1.220703125p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 .endc
