@@ -86,14 +86,14 @@ def simulate(deck, folder, header, netlist):
 # stage fits
 
 def fit_stages(folder):
-    """The five stages at every code: responses and noise per code, cubics from the top code's transient."""
+    """The five stages at every code: responses and noise per code, cubics from the top code's transient,
+    and the harmonics at every port of the transient at twice the amplitude."""
     sweeps = post.plots_named(folder / "model_ac.raw", "AC", CODES)
     noises = post.plots_named(folder / "model_noise.raw", "Noise Spectral", CODES)
     transients = post.plots_named(folder / "model_tran.raw", "Transient", 2)
     devices = noise.listed_devices(folder / "model_devices.txt")
     tones, high_tones = ([post.tone_amplitudes(plot, signal) for signal in ports(plot)] for plot in transients)
-    if abs(abs(tones[-1][0]) / OUTPUT_PEAK - 1) > 0.02:
-        raise MeasurementError(f"the fitting run's output is {2e3 * abs(tones[-1][0]):.1f} mVpp, not 400 mVpp")
+    check_levels(tones[-1][0], high_tones[-1][0])
 
     chains, shares = [], []
     for code, (sweep, noise_plot) in enumerate(zip(sweeps, noises)):
@@ -118,23 +118,34 @@ def fit_stages(folder):
     for stages in chains[:TOP]:
         for stage, top in zip(stages, chains[TOP]):
             stage.cubic = top.cubic
-    return chains, shares, tones, high_tones
+    return chains, shares, high_tones
 
 
-def sign_checks(stages, tones, high_tones):
-    """How many cubics the compression at twice the amplitude agrees with, of those above -100 dBc.
+def check_levels(output, high_output):
+    """The two transients' output fundamentals must be 400 mVpp and twice that, within 2 %."""
+    if abs(abs(output) / OUTPUT_PEAK - 1) > 0.02:
+        raise MeasurementError(f"the fitting run's output is {2e3 * abs(output):.1f} mVpp, not 400 mVpp")
+    if abs(abs(high_output / output) / 2 - 1) > 0.02:
+        raise MeasurementError(f"the second run's output is {2e3 * abs(high_output):.1f} mVpp, not twice the first")
 
-    Agreement is a positive projection of the compression's c3 on the fitted c3 (their phases less than
-    90 degrees apart), because only the sign is resolved at that level.
+
+def sign_checks(stages, high_tones):
+    """How many fitted cubics the third harmonic at twice the amplitude agrees with, of those above -100 dBc.
+
+    Agreement is a positive projection of the cubic fitted at twice the amplitude on the one fitted at
+    400 mVpp (their phases less than 90 degrees apart).
     """
+    # The compression of the fundamental is not compared. It follows the in-band kernel, which a filter
+    # ahead of a stage's nonlinearity turns by 3 arg G(f) - arg G(3f) from the third-harmonic kernel, so
+    # a right cubic can fail it (notes "model: the sign check of ef_out").
     terms = cascade.hd3_terms(stages, TONE, OUTPUT_PEAK)
     agreeing, checked = 0, 0
     for index, (stage, term) in enumerate(zip(stages, terms)):
         if abs(term) < 1e-5:
             continue
-        compression = fit.compression_cubic(tones[index][0], tones[index + 1][0], high_tones[index][0], high_tones[index + 1][0])
+        high = fit.cubic(high_tones[index], high_tones[index + 1], stage.at(3 * TONE))
         checked += 1
-        agreeing += int((compression * np.conj(stage.cubic)).real > 0)
+        agreeing += int((high * np.conj(stage.cubic)).real > 0)
     return agreeing, checked
 
 
@@ -204,9 +215,9 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        chains, shares, tones, high_tones = fit_stages(simulate("model.sp", run / "fit", header, netlist))
+        chains, shares, high_tones = fit_stages(simulate("model.sp", run / "fit", header, netlist))
         figures = model_figures(chains)
-        figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = sign_checks(chains[TOP], tones, high_tones)
+        figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = sign_checks(chains[TOP], high_tones)
         chain, codes = transistor_figures(run, header, netlist)
     except (SimulationError, MeasurementError, ModelError, rawfile.RawFileError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

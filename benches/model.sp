@@ -81,7 +81,7 @@ save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vpr
 tran 1.220703125p 20n 9.9n 1.220703125p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 
-* twice the amplitude (four times the power), for the sign of each cubic from the compression of its gain
+* twice the amplitude (four times the power), for the sign of each cubic from its third harmonic
 alterparam src_amp = $twice_amplitude
 reset
 save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)

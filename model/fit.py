@@ -34,19 +34,6 @@ def cubic(input_tones, output_tones, third_response):
     return complex(4 * (output_tones[2] / third_response - third) / first ** 3)
 
 
-def compression_cubic(low_input, low_output, high_input, high_output):
-    """c3 from the fundamental gain at two levels, to check the sign only.
-
-    The cubic adds 3/4 c3 |X1|^2 X1 at the fundamental, so the gain at the higher level over the gain
-    at the lower is 1 + 3/4 c3 (|X_high|^2 - |X_low|^2) to first order.
-    """
-    ratio = (high_output / high_input) / (low_output / low_input)
-    spread = abs(high_input) ** 2 - abs(low_input) ** 2
-    if spread <= 0:
-        raise ModelError("the second level must be the higher")
-    return complex(4 / 3 * (ratio - 1) / spread)
-
-
 def input_noise(output_density, gain_to_output):
     """The stage's own output noise (V/sqrt(Hz) at the chain output) referred to its input, as a power density."""
     if not np.all(np.abs(gain_to_output) > 0):

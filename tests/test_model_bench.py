@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from model.stage import Stage
+from measure.harmonics import MeasurementError
+from model.stage import ModelError, Stage
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -18,10 +19,11 @@ def flat_stage(name, gain, cubic):
     return Stage(name, frequency, np.full(len(frequency), gain, dtype=complex), cubic)
 
 
-def tones(level, gain, cubic, factor):
-    """Input and output fundamentals of y = gain (x + cubic x^3) at a level, with the cubic's compression."""
-    level = level * factor
-    return [np.array([level, 0, 0])], [np.array([gain * (level + 0.75 * cubic * level ** 3), 0, 0])]
+def high_tones(level, gain, cubic, third_gain=None):
+    """Input and output harmonics of y = H (x + cubic x^3) at a level, H being gain at f and third_gain at 3f."""
+    third_gain = gain if third_gain is None else third_gain
+    return [np.array([level, 0, 0], dtype=complex),
+            np.array([gain * (level + 0.75 * cubic * level ** 3), 0, third_gain * cubic * level ** 3 / 4], dtype=complex)]
 
 
 # group delay of a sweep
@@ -32,21 +34,51 @@ def test_pure_delay_gives_its_delay():
     assert np.allclose(bench.delay_of(frequency, np.exp(2j * np.pi * frequency * 30e-12)), -30e-12, rtol=1e-9)
 
 
-# sign check against the compression
-@pytest.mark.parametrize("fitted, compressed, agreeing", [(-3.0, -3.0, 1), (-3.0, 3.0, 0), (3.0, -3.0, 0), (3.0, 3.0, 1)])
-def test_sign_check_counts_agreement(fitted, compressed, agreeing):
+# sign check at twice the amplitude
+@pytest.mark.parametrize("fitted, measured, agreeing", [(-3.0, -3.0, 1), (-3.0, 3.0, 0), (3.0, -3.0, 0), (3.0, 3.0, 1),
+                                                         (-3.0, -3.0 * np.exp(1.4j), 1), (-3.0, -3.0 * np.exp(1.7j), 0)])
+def test_sign_check_counts_agreement(fitted, measured, agreeing):
     stages = [flat_stage("one", 2.0, fitted)]
-    low_in, low_out = tones(0.05, 2.0, compressed, 1)
-    high_in, high_out = tones(0.05, 2.0, compressed, 2)
-    found = bench.sign_checks(stages, [low_in[0], low_out[0]], [high_in[0], high_out[0]])
-    assert found == (agreeing, 1)
+    assert bench.sign_checks(stages, high_tones(0.1, 2.0, measured)) == (agreeing, 1)
+
+
+def test_sign_check_divides_out_the_third_harmonic_response():
+    # H(3f) two radians from H(f): taken at f, the cubic would turn by 115 degrees and fail
+    frequency = np.linspace(1e8, 6e9, 60)
+    stage = Stage("lagging", frequency, np.where(frequency > 3e9, 2.0 * np.exp(-2j), 2.0), -3.0)
+    assert bench.sign_checks([stage], high_tones(0.1, 2.0, -3.0, 2.0 * np.exp(-2j))) == (1, 1)
+
+
+def test_sign_check_ignores_the_compression():
+    # a filter ahead of the cubic: the fundamental compresses 98 degrees away from the third-harmonic cubic
+    stages = [flat_stage("memory", 2.0, -3.0)]
+    tones = high_tones(0.1, 2.0, -3.0)
+    tones[1][0] = 2.0 * (0.1 + 0.75 * -3.0 * np.exp(1.71j) * 0.1 ** 3)
+    assert bench.sign_checks(stages, tones) == (1, 1)
 
 
 def test_sign_check_skips_stages_far_below():
     stages = [flat_stage("quiet", 2.0, 1e-9), flat_stage("loud", 1.0, -3.0)]
-    low = [np.array([0.05, 0, 0]), np.array([0.1, 0, 0]), np.array([0.1 * (1 - 0.75 * 3 * 0.01), 0, 0])]
-    high = [np.array([0.1, 0, 0]), np.array([0.2, 0, 0]), np.array([0.2 * (1 - 0.75 * 3 * 0.04), 0, 0])]
-    assert bench.sign_checks(stages, low, high) == (1, 1)
+    high = [np.array([0.1, 0, 0]), np.array([0.2, 0, 2e-9 * 0.001 / 4]), np.array([0.2 * (1 - 0.75 * 3 * 0.04), 0, -3.0 * 0.008 / 4])]
+    assert bench.sign_checks(stages, high) == (1, 1)
+
+
+def test_sign_check_without_a_third_harmonic_fails():
+    stages = [flat_stage("one", 2.0, -3.0)]
+    with pytest.raises(ModelError, match="third harmonics"):
+        bench.sign_checks(stages, [np.array([0.1]), np.array([0.2])])
+    with pytest.raises(ModelError, match="no input fundamental"):
+        bench.sign_checks(stages, [np.array([0.0, 0, 0]), np.array([0.2, 0, 1e-4])])
+
+
+@pytest.mark.parametrize("output, high_output, wanted", [(0.2, 0.4, None), (0.199 * np.exp(1j), 0.398, None),
+                                                         (0.1, 0.2, "not 400 mVpp"), (0.2, 0.2, "not twice"), (0.2, 0.8, "not twice")])
+def test_levels_of_the_two_transients(output, high_output, wanted):
+    if wanted is None:
+        bench.check_levels(output, high_output)
+    else:
+        with pytest.raises(MeasurementError, match=wanted):
+            bench.check_levels(output, high_output)
 
 
 # ngspice logs

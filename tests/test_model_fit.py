@@ -80,16 +80,6 @@ def test_input_level_off_by_two_moves_c3_by_eight():
     assert right.real > 0 and wrong.real > 0
 
 
-@pytest.mark.parametrize("cubic", [-0.4, 0.4])
-def test_compression_cubic_sign_and_size(cubic):
-    # the cubic adds 3/4 c3 |X|^2 X at the fundamental
-    low, high = 0.05 * np.exp(0.3j), 0.1 * np.exp(0.3j)
-    low_out, high_out = (response(TONE) * (level + 0.75 * cubic * abs(level) ** 2 * level) for level in (low, high))
-    assert fit.compression_cubic(low, low_out, high, high_out).real == pytest.approx(cubic, rel=0.01)
-    with pytest.raises(ModelError, match="higher"):
-        fit.compression_cubic(high, high_out, low, low_out)
-
-
 def test_input_noise_known_answer():
     assert fit.input_noise(2e-9, 10.0) == pytest.approx(4e-20, rel=1e-12)
     assert fit.input_noise(2e-9, -10j) == pytest.approx(4e-20, rel=1e-12)
