@@ -47,15 +47,15 @@ xwire_outn outn 0 cparasitic C=10f
 set appendwrite
 listing e > model_devices.txt
 
-* The sweeps and transients save only the ports, because with every node and branch kept the deck
-* grew to 1.8 GB at cold_high. A save list leaves .noise without data, so it is deleted before each
-* noise run, and reset drops it, so it is given again after each reset.
+* The sweeps and transients save only the ports, and each code's plots are destroyed once written,
+* because the deck grew to 1.8 GB at cold_high, most of it in the noise plots of 1000 devices. A save
+* list leaves .noise without data, so it is deleted before each noise run, and reset drops it, so it is
+* given again after each reset.
 
 * every code: the responses on a 10 MHz grid to past three times the band, and the noise of every
 * device at the output around the tone
-let index = 0
-while index < 8
-  alterparam code = $&index
+foreach index 0 1 2 3 4 5 6 7
+  alterparam code = $index
   reset
   save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
   ac lin 600 10meg 6g
@@ -64,7 +64,7 @@ while index < 8
   noise v(outp,outn) vsrcp lin 3 1.59g 1.61g 1
   setplot previous
   write model_noise.raw all
-  let index = index + 1
+  destroy all
 end
 
 * top code at 0.2 V peak differential out, from the small-signal gain, then 16 cycles after 10 ns
