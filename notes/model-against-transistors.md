@@ -61,6 +61,8 @@ lower than -68.2 dBc at tt, so no memoryless predistortion reaches the stretch t
 At twice the amplitude (four times the power), the gain compression of gm at tt gives c3 = -6.96 - 0.28j
 per V^2 against the fit's -7.44 - 0.61j, and gain_fixed and vga agree with their fits within 11 and 37
 degrees (from the fit deck's raw files of the tt run of commit b0d3ca3, build/runs/model5, whose figures
-equal the CI run's). ef_out does not (98 degrees): its gain change at 800 mVpp is not that of its cubic
-alone, and the cause has not been run down. The testbench prints
-cubic_signs_agreeing = 3 of cubic_signs_checked = 4 at tt, slow and cold_high, and 4 of 4 at fast.
+equal the CI run's). ef_out does not (98 degrees), and in the CI run the testbench printed
+cubic_signs_agreeing = 3 of cubic_signs_checked = 4 at tt, slow and cold_high, and 4 of 4 at fast. The
+compression follows the in-band kernel, which the memory of ef_out's follower turns away from the
+third-harmonic kernel, so the check now takes each cubic from the third harmonic at twice the amplitude
+instead (notes "model: the sign check of ef_out").
