@@ -24,8 +24,11 @@ def listed_devices(path):
 
 
 def device_totals(plot, devices):
-    """{device: output noise density} for every listed device that has noise; the totals must add up, as
-    powers, to onoise_spectrum, and every other vector must be a generator of a listed device."""
+    """{device: output noise density} for every listed device that has noise.
+
+    The totals must add up, as powers, to onoise_spectrum, and every other onoise vector must be a
+    generator of a listed device.
+    """
     # ngspice names a generator DEVICE_GENERATOR, and a device's own name can hold an underscore (rb and
     # rb_bias), so a vector is a device's total only when its whole name is among the listed devices.
     columns = {name.lower(): index for index, name in enumerate(plot.names)}
