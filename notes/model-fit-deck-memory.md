@@ -32,9 +32,8 @@ sign check (notes "model: the sign check of ef_out").
 The fit deck alone, before and after, was timed side by side under the same load with `/usr/bin/time -v`
 (runs build/runs/h1/fit_before_tt, fit_after_tt, fit_before_cold_high and fit_after_cold_high). The
 whole testbench was timed the same way around `signoff sim signoff/emblin.toml model` on commits 5b6f863
-(before) and df5f588 (after). The machine was shared with other simulations (a load of 8 to 10 on its 8
-cores), so the CPU
-times carry about 10 % of scatter.
+(before) and df5f588 (after). The machine was shared with other simulations (a load of 8 to 10 on its
+8 cores), so the CPU times carry about 10 % of scatter.
 
 | run | corner | CPU time before | after | peak memory before | after |
 |---|---|---|---|---|---|
