@@ -65,10 +65,16 @@ The compression function is gone, with its test.
 | corner | cubic_signs_agreeing of cubic_signs_checked, before | after | ef_out's cubic at twice the amplitude |
 |---|---|---|---|
 | tt | 3 of 4 | 4 of 4 | 1671 at -11 deg, 1.4 deg and 5.7 % from the fit |
+| slow | 3 of 4 | 4 of 4 | 2278 at -3 deg, 0.4 deg and 6.8 % from the fit |
+| fast | 4 of 4 | 4 of 4 | 1375 at -38 deg, 4.4 deg and 8.5 % from the fit |
 | cold_high | 3 of 4 | 4 of 4 | 1094 at -9 deg, 1.0 deg and 4.7 % from the fit |
 
-The figures after come from commit df5f588 (runs build/runs/h1/final_tt and
-build/runs/h1/final_cold_high). Every other printed figure of the model testbench is unchanged.
+The figures after come from commit df5f588 (runs build/runs/h1/final_tt, final_slow, final_fast and
+final_cold_high), and those before at slow and fast from the CI run. Every other printed figure of the
+model testbench is unchanged. At fast the compression of ef_out is 75 degrees from its cubic, which is
+why the old check passed there, and at slow 104 degrees (from the raw files of final_slow and
+final_fast). The vga's cubic moves most between the two levels of any stage, by 2.3 to 2.4 degrees and
+8 to 10 % in size.
 
 ## What it leaves open
 
@@ -77,5 +83,5 @@ compression shows that for ef_out, the vga and gain_fixed the in-band kernel dif
 degrees, with the vga's and gain_fixed's at a half and a third of the size). With the compression's c3
 put in for every stage, the model's IM3 across the band moves from -70.70 to -70.24 dBc at tt and from
 -70.07 to -70.92 dBc at cold_high (before_tt and before_cold_high). The compression is only the DC limit
-of the in-band kernel, whose second-order path for tones 200 MHz apart runs at 200 MHz, so this bounds
-the approximation rather than correcting it.
+of the in-band kernel, whose second-order path for tones 200 MHz apart runs at 200 MHz, so this shows
+the size of the approximation rather than correcting it.
