@@ -73,8 +73,8 @@ The figures after come from commit df5f588 (runs build/runs/h1/final_tt, final_s
 final_cold_high), and those before at slow and fast from the CI run. Every other printed figure of the
 model testbench is unchanged. At fast the compression of ef_out is 75 degrees from its cubic, which is
 why the old check passed there, and at slow 104 degrees (from the raw files of final_slow and
-final_fast). The vga's cubic moves most between the two levels of any stage, by 2.3 to 2.4 degrees and
-8 to 10 % in size.
+final_fast). Over every checked stage and corner, the cubic at twice the amplitude is at most 4.4 degrees
+(ef_out at fast) and 10 % (the vga at fast) from the fit.
 
 ## What it leaves open
 
