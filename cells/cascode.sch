@@ -17,7 +17,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=cascode_base}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=INP}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=GND}
-T {cascode, 0.67 mA per instance.
+T {cascode, 0.66 mA per instance.
 The vga collectors and the bleed sit on its emitter,
 so only three instances load the R_L node in ef_out.} 250 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=QCN[2:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -26,18 +26,18 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=cascode_base}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=INN}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=GND}
 T {cascode} 570 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MBLEEDP l=0.25u w=21.78u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MBLEEDP l=0.25u w=22.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=bleed_source_p}
 C {lab_pin.sym} 860 30 0 1 {name=l10 lab=INP}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=bleed_gate}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=bleed_source_p}
-T {1.98 mA bleed into the cascode emitter, so the
-cascode keeps 2.02 mA of the vga's 4 mA. The log swing
+T {2.02 mA bleed into the cascode emitter, so the
+cascode keeps 1.98 mA of the vga's 4 mA. The log swing
 of this node over its capacitance sets the vga's HD3,
 which falls with the cube of the cascode current.
 L = 0.25 um halves the drain capacitance for the same
 W/L, at a Vgs of 1.18 V at slow (lv rating 1.2 V).} 890 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=MBLEEDN l=0.25u w=21.78u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=MBLEEDN l=0.25u w=22.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l13 lab=bleed_source_n}
 C {lab_pin.sym} 1180 30 0 1 {name=l14 lab=INN}
 C {lab_pin.sym} 1140 0 0 0 {name=l15 lab=bleed_gate}
@@ -46,7 +46,7 @@ T {bleed} 1210 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 0 0 0 {name=RSOURCEP w=8e-6 l=4.401e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 -30 0 1 {name=l17 lab=VCC}
 C {lab_pin.sym} 1480 30 0 1 {name=l18 lab=bleed_source_p}
-T {152 ohm, 0.3 V at 1.98 mA. The bleed Vsd is
+T {152 ohm, 0.3 V at 2.02 mA. The bleed Vsd is
 0.34 V + Vbe less this drop, under the lv
 rating of 1.2 V cold, and the degeneration
 also takes about a third off the bleed noise.
@@ -61,13 +61,13 @@ C {lab_pin.sym} 220 210 0 1 {name=l21 lab=bleed_source_ref}
 C {lab_pin.sym} 220 270 0 1 {name=l22 lab=bleed_drain_ref}
 C {lab_pin.sym} 180 240 0 0 {name=l23 lab=bleed_gate}
 C {lab_pin.sym} 220 240 0 1 {name=l24 lab=bleed_source_ref}
-T {200 uA reference, W ratio 9.9.
+T {200 uA reference, W ratio 10.1.
 Its gate is taken below RLEVEL, so its Vsd
 is near the bleed Vsd and not its own Vsg.} 250 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 240 0 0 {name=RSOURCEREF w=1e-6 l=5.56e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 210 0 1 {name=l25 lab=VCC}
 C {lab_pin.sym} 520 270 0 1 {name=l26 lab=bleed_source_ref}
-T {1.51 kohm, 9.9 x RSOURCEP for the same drop} 570 180 0 0 0.2 0.2 {}
+T {1.51 kohm, about 10 x RSOURCEP for the same drop} 570 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 240 0 0 {name=CBLEED model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 210 0 1 {name=l27 lab=VCC}
 C {lab_pin.sym} 840 270 0 1 {name=l28 lab=bleed_gate}

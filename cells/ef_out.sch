@@ -15,7 +15,7 @@ T {emblin ef_out: resistor loads and output followers} -200 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RLOADP w=4e-6 l=4.350e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=INP}
-T {R_L 300 ohm, V_DC 0.6 V at 2.02 mA.
+T {R_L 300 ohm, V_DC 0.59 V at 1.98 mA.
 The cascode current sets the HD3 and the share of
 the mismatch offset that turns into HD2, so R_L is
 low and V_DC as high as the vga and cascode Vcb allow.} 250 -60 0 0 0.2 0.2 {}
