@@ -210,3 +210,124 @@ margin stays below the plan's 2 dB, because a lower gain would raise the input l
 with it the HD3 of every stage. The R15 seed sweep, rerun with the extracted core, found seed 15 at -49.5 dBc
 of HD2 at fast and -48.9 dBc at fast_low, against -50 dBc (the locked row, judged at tt, is met at -51.5 dBc).
 That miss is open in signoff/pending and in notes/chain-hd2-mismatch-hot.md.
+
+Review of the landed specification
+----------------------------------
+
+With the model and the datasheet landed, both configurations gave SIGNOFF PASS. This review ran CI on a
+clean clone, read the netlists, notes and records, and reran copies of the sign-off decks with methods that
+no project code uses (ngspice's own ``fourier``, the noise figure from total over source noise, a series
+probe into the output follower, an outside check of the model, the start-up with every npn terminal saved,
+and the hd testbench's 20 seeds at fast). The figures in the fix column come from doc/records.md (section The
+redesigned output stack) and the notes named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R17
+     - HD2 under mismatch has no margin hot: seed 15 gives -49.5 dBc at fast and -48.9 dBc at fast_low
+       against -50 dBc (the locked row, judged at tt, is met at -51.5 dBc), and the cause was not settled.
+     - costs margin on a binding row
+     - The per-block area replay of the three worst of 100 seeds at fast puts the worst seeds on the vga,
+       whose pair-to-diode area error alone gives -53.6 to -56.1 dBc (notes "Chain: HD2 spread under
+       mismatch"). The cascode now carries 1.98 mA instead of 1.67 mA, which lowers the HD2 that an
+       offset makes at its emitter. The spread at fast after the change is in the records; where it misses
+       the target it stays open in signoff/pending.
+     - ``make hd2-spread`` (100 seeds at fast), ``make area-replay``, ``make vce-seeds``, recorded
+   * - R18
+     - The HD3 stretch row stays at -67.0 dBc at tt, and HD3 at fast has 3.9 dB of margin. The model puts
+       both on the vga term, the depletion capacitance of the cascode emitter node under its log swing.
+     - stretch row missed, margin for the coming layout
+     - Three recorded attempts (notes "Output stack, attempt 1" to "attempt 3"). The third is taken: the
+       cascode current rises from 1.67 to 1.98 mA at the same R_L, as far as the -0.43 V Vcb limit allows
+       at slow_high and fast_passives_slow, and the bleed's drain capacitance halves. HD3 is now -69.4 dBc
+       at tt, -66.0 dBc at fast and -65.2 dBc at fast_low. The model's vga term fell from -71.4 to -76.1
+       dBc at tt, and the chain at tt is now held by gm's term inside the drawn core, so the stretch row
+       stays open at -69.4 dBc.
+     - hd3 and hd3_typ_stretch, the model's stage terms in the notes, ``make crossings``
+   * - R19
+     - Start-up holds only with an input coupling of 20 pF or less; with 2 nF the ef_in followers carry
+       their current at up to 2.4 V of Vce for about 8 us.
+     - device safety under a stated condition
+     - None yet. The power-down mode, which holds the input pins at VCM_IN before the currents start, is
+       later work, and until then the condition stands in the datasheet's operating conditions.
+     - startup testbench with 2 nF coupling, with the power-down mode
+   * - R20
+     - CI took 45.6 minutes on a clean clone, and the model's fit deck held 1.8 GB in one ngspice.
+     - costs every later change
+     - The fit deck saves only its ports and frees each code's plots once written, which takes its peak
+       memory from 1.86 to 0.18 GB (notes "model testbench: memory of the fit deck"). Its CPU time is set by its
+       two transients, about 5 minutes at tt and 8.5 at cold_high for the whole model testbench. The CI
+       time of a clean clone is in the README.
+     - CI time in the README
+   * - R21
+     - measure/noise.py took a device whose name extends another's by an underscore (rb and rb_bias) for
+       that device's noise generator.
+     - wrong figure possible
+     - The noise split takes a device's total only under a whole device name from the deck's own listing,
+       and fails on any vector that is neither a listed device nor one of its generators.
+     - the listed pytest case, now passing, and a real ngspice noise file in tests/cases/
+   * - R22
+     - The model's sign check disagreed for ef_out at tt, slow and cold_high by about 98 degrees.
+     - model trust
+     - The compression of the fundamental measures the in-band third-order kernel, which the follower's
+       memory turns away from the third-harmonic kernel that the fit and the cascade use (notes "model:
+       the sign check of ef_out"). The check now fits each cubic again from the third harmonic at twice
+       the amplitude, and 4 of 4 signs agree at every locked corner.
+     - model testbench, cubic_signs_agreeing and cubic_signs_checked
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on work beyond the specification was reviewed once by reading the plan, the cells, the
+notes and the records, before any of that work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R23
+     - A gain margin of 2 dB at both ends cannot hold, since the gain spreads 2.1 dB over the eight
+       corners and D's V_T share alone moves it 1.2 dB over temperature.
+     - target impossible
+     - The target is 1.5 dB to each limit at all eight corners, and the redesign leaves the gain where it
+       was (22.29 dB at fast_low, 24.37 dB at slow_high, so 2.29 and 1.63 dB of margin). No gain was taken
+       from D.
+     - ac and codes at the eight corners, recorded
+   * - R24
+     - The bleed on the R_L node was already tried and gave 20.7 dB at tt.
+     - blocks gain_top at fast
+     - Not tried again. The bleed stays on the cascode emitter.
+     - none needed
+   * - R25
+     - A resistor bleed from VCC would break the tracking of the load DC with the DAC.
+     - costs margin and device voltage
+     - Not used. The bleed stays mirrored from IREF, with resistors only as its degeneration, and the V_DC
+       spread over the passive corners is what sets the Vcb limit of attempt 3.
+     - vce and hd at the eight corners
+   * - R26
+     - The HD3 target was not budgeted per stage, and the targets contradicted each other.
+     - targets contradicted
+     - Each attempt's note gives the model's stage terms at tt and fast before and after. The order in
+       which targets give way was not needed for the binding rows, the device voltages, the HD2 spread or
+       the gain margin, and the stretch row is the target that stays missed.
+     - model stage terms in the notes, hd at fast_low
+   * - R27
+     - The worst of 20 seeds is a sample maximum, about 2.1 sigma, and moves by about 2.4 dB from one
+       draw to another.
+     - measurement gap
+     - The spread is judged by the rms of the HD2 amplitude over 100 seeds at fast, and a before and after
+       comparison uses the same draw: the redesign changed no npn instance, so each seed draws the same
+       npn areas before and after, and the area replay names the block behind each seed.
+     - ``make hd2-spread``, ``make area-replay``, recorded

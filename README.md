@@ -156,8 +156,10 @@ of the drawn core's nets between them and of its outputs. Each code gets an AC s
 whose per-device noise is summed by block (measure/noise.py). The top code then gets a transient at
 400 mVpp out, with the step held to T/512 and reltol at 1e-5, and each stage's cubic comes from the complex
 third harmonics of its input and output after its own H(3f) is divided out:
-c3 = 4 (Y3 / H(3f) - X3) / X1^3. A second transient at twice the amplitude checks the sign of each cubic
-from the compression of its gain. The testbench (benches/model.py) then runs the hd, codes and noise decks
+c3 = 4 (Y3 / H(3f) - X3) / X1^3. A second transient at twice the amplitude fits each cubic again from its
+third harmonic and checks that it keeps the phase of the first (notes "model: the sign check of ef_out" says
+why the compression of the fundamental cannot serve as that check). The noise split takes a device's noise
+only under its whole name, from the deck's own listing of its devices. The testbench (benches/model.py) then runs the hd, codes and noise decks
 on the chain with the drawn core, and prints the model's figures beside the transistors'.
 
 The model sets the chain's HD3 on the vga, whose nearly imaginary cubic comes from the capacitance of its

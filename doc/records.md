@@ -1,11 +1,51 @@
 # Records outside CI
 
 These runs are too long for CI or cover corners that the locked rows do not name. The first section is on
-the chain as it stands, with the drawn core extracted (capacitance only) inside the schematic chain. The
-later sections are earlier runs on the schematics, kept because the design review and the notes refer to
-them, and each names its commit. Failures are listed here too.
+the chain as it stands, with the drawn core extracted (capacitance only) inside the schematic chain and the
+output stack redesigned for more cascode current. The later sections are earlier runs, kept because the
+design review and the notes refer to them, and each names its commit. Failures are listed here too.
 
-## The chain with the extracted core
+## The redesigned output stack
+
+The output stack now leaves 1.98 mA of the vga's 4 mA a side in the cascode (1.67 mA before), with a bleed
+of 2.02 mA at half the channel length and the cascode base 25 mV higher (notes "Output stack, attempt 3").
+Every run in this section is on the circuits of commit c5e5a2e, with the drawn core extracted, and the
+columns before come from the section below (commit e151583, whose circuits are those of 5b6f863) unless
+marked.
+
+### Eight corners
+
+The locked corners come from `signoff sim signoff/emblin.toml ac codes hd noise power vce stability function
+startup --corner tt,slow,fast,cold_high --samples 0 -j 2` (run build/runs/locked), the other four from
+`make crossings JOBS=2` (build/crossings.log). Both ran in a work tree of commit c5e5a2e.
+
+| corner | gain, top code | span | HD3 before | HD3 | NF, worst code | group delay | largest Vce | smallest Vcb before | smallest Vcb | lv MOS abs(Vds), abs(Vgs) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.50 dB | 5.72 dB | -67.0 dBc | -69.4 dBc | 9.41 dB | 58.2 ps | 1.203 V | -0.405 V | -0.389 V | 0.956, 1.158 V |
+| slow | 24.30 dB | 5.38 dB | -69.0 dBc | -71.8 dBc | 9.13 dB | 65.4 ps | 1.261 V | -0.429 V | -0.412 V | 0.962, 1.177 V |
+| fast | 22.38 dB | 6.00 dB | -63.9 dBc | -66.0 dBc | 9.82 dB | 52.8 ps | 1.122 V | -0.382 V | -0.373 V | 1.039, 1.117 V |
+| cold_high | 23.20 dB | 5.34 dB | -66.5 dBc | -69.5 dBc | 8.81 dB | 57.0 ps | 1.241 V | -0.376 V | -0.371 V | 0.950, 1.135 V |
+| fast_low | 22.29 dB | 6.01 dB | -63.0 dBc | -65.2 dBc | 9.82 dB | 53.7 ps | 1.104 V | | -0.364 V | 0.925, 1.109 V |
+| slow_high | 24.37 dB | 5.35 dB | -70.9 dBc | -73.1 dBc | 9.16 dB | 64.3 ps | 1.296 V | -0.436 V (a) | -0.426 V | 0.965, 1.185 V |
+| slow_passives_fast | 23.09 dB | 5.38 dB | -64.2 dBc | -67.4 dBc | 8.79 dB | 57.1 ps | 1.209 V | | -0.355 V | 0.998, 1.177 V |
+| fast_passives_slow | 23.64 dB | 6.00 dB | -68.0 dBc | -71.3 dBc | 10.16 dB | 60.5 ps | 1.176 V | -0.445 V (a) | -0.428 V | 1.039, 1.117 V |
+
+(a) From the hd testbench's transient on commit 5b6f863 (a copy of its deck, build/explore/runs/base), which
+is the smallest Vcb of the vce testbench at the other corners within 1 mV. So the old circuit was already
+below -0.43 V at slow_high and fast_passives_slow, where V_DC is highest.
+
+The gain spreads from 22.29 dB (fast_low) to 24.37 dB (slow_high), 1.63 dB from the 26 dB limit and 2.29 dB
+from the 20 dB limit, against the 1.5 dB that the output stack must keep. The smallest Vcb is the cascode at
+the trough of the swing at fast, cold_high, slow_high and fast_passives_slow, and the vga pair at DC at the
+other four. The largest Vce
+is ef_out's follower, whose Vce rose with V_DC by about 0.1 V. The largest lv MOS Vgs is the bleeds' at
+slow_high, and the largest Vds the DAC units' hot. Power at tt is 69.1 mW (63.4, 74.7 and 73.4 mW at slow,
+fast and cold_high). The stability rows are met at all eight corners (DM peaking 0.37 dB at most, CM gain
+-11.0 dB at most, real parts of at least 4.42 ohm DM and 1.07 ohm CM), the function testbench counts 7 rising
+code steps at all four locked corners (22.31 to 24.26 dB), and the start-up testbench's largest Vce after
+90 % of VCC is 1.193 V (slow_high).
+
+## The chain with the extracted core, before the output stack was redesigned
 
 Every run in this section is on the circuits of commit e151583, whose chain configuration simulates the
 extracted core in every testbench. The stability testbench keeps the gm to gain_fixed probe on the schematic

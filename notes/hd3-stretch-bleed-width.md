@@ -38,3 +38,6 @@ Vgs that the vce testbench prints rises by 22 to 53 mV, to 1.177 V at slow again
 bleed mirror was degenerated to keep clear of (notes "cascode: lv PMOS bleed above its
 voltage rating"). The 0.6 to 0.8 dB of HD3 would be worth a bleed mirror redesigned for the shorter
 devices, which is left for later work. The stretch row stays open at -67.0 dBc.
+
+The half-length bleed came back in the redesign of the output stack (notes "Output stack, attempt 3"),
+whose target holds lv MOS voltages to their 1.2 V rating. There its largest Vgs is 1.185 V (slow_high).
