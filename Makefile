@@ -12,7 +12,7 @@ BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds datasheet layout layout-png clean
+.PHONY: all setup netlists characterise test pytest signoff pending crossings vce-seeds hd2-spread area-replay datasheet layout layout-png clean
 
 all: characterise
 
@@ -90,6 +90,22 @@ SEED_CORNERS := slow,cold_high,fast,fast_low
 vce-seeds: setup
 	signoff sim benches/crossings.toml hd --corner $(SEED_CORNERS) $(if $(JOBS),-j $(JOBS)) \
 	  --out build/signoff/vce-seeds > build/vce-seeds.log 2>&1; status=$$?; cat build/vce-seeds.log; exit $$status
+
+# HD2 over 100 mismatch seeds at fast, judged by the rms of its amplitude, the median and the worst seeds.
+# The figures are printed even when a seed failed, but the target then fails.
+hd2-spread: setup
+	signoff sim benches/crossings.toml hd --corner fast --samples 100 $(if $(JOBS),-j $(JOBS)) \
+	  --out build/signoff/hd2-spread > build/hd2-spread.log 2>&1; status=$$?; cat build/hd2-spread.log; \
+	  $(PYTHON) -m measure.spread build/signoff/hd2-spread --corner fast || status=1; exit $$status
+
+# Per-block area replay of seeds of such a run (RUN, the three worst if SEEDS is empty), each block's
+# npn areas alone on the nominal chain, into build/area-replay unless REPLAY_OUT is given
+CORNER ?= fast
+REPLAY_OUT ?= build/area-replay
+
+area-replay: setup
+	@test -n "$(RUN)" || { echo "area-replay needs RUN=FOLDER of a signoff run with samples"; exit 1; }
+	$(PYTHON) benches/replay.py $(RUN) --corner $(CORNER) --seeds "$(SEEDS)" --out $(REPLAY_OUT) $(if $(JOBS),-j $(JOBS))
 
 # The datasheet: runs its testbenches (benches/datasheet.toml) at the locked corners, hd_levels at tt
 # alone, and generates the PNGs of doc/ from them with doc/plots.py. By hand, never in CI.
