@@ -99,13 +99,14 @@ hd2-spread: setup
 	  $(PYTHON) -m measure.spread build/signoff/hd2-spread --corner fast || status=1; exit $$status
 
 # Per-block area replay of seeds of such a run (RUN, the three worst if SEEDS is empty), each block's
-# npn areas alone on the nominal chain, into build/area-replay unless REPLAY_OUT is given
+# npn areas alone on the nominal chain, into build/area-replay unless REPLAY_OUT is given (VGA_PARTS=1
+# replays the vga's diodes, pair and dump quad apart as well)
 CORNER ?= fast
 REPLAY_OUT ?= build/area-replay
 
 area-replay: setup
 	@test -n "$(RUN)" || { echo "area-replay needs RUN=FOLDER of a signoff run with samples"; exit 1; }
-	$(PYTHON) benches/replay.py $(RUN) --corner $(CORNER) --seeds "$(SEEDS)" --out $(REPLAY_OUT) $(if $(JOBS),-j $(JOBS))
+	$(PYTHON) benches/replay.py $(RUN) --corner $(CORNER) --seeds "$(SEEDS)" --out $(REPLAY_OUT) $(if $(JOBS),-j $(JOBS)) $(if $(VGA_PARTS),--vga-parts)
 
 # The datasheet: runs its testbenches (benches/datasheet.toml) at the locked corners, hd_levels at tt
 # alone, and generates the PNGs of doc/ from them with doc/plots.py. By hand, never in CI.

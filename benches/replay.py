@@ -22,6 +22,8 @@ KIT_LIBRARY = "sg13g2_hbt_mod.lib"
 # top-level instance of the chain that holds each block's devices
 BLOCKS = {"xin": "ef_in", "xcore": "core", "xvga": "vga", "xcascode": "cascode", "xout": "ef_out"}
 REPLAYED = ["ef_in", "gm", "gain_fixed", "vga", "cascode", "ef_out", "all"]
+# the vga's instances by name: its diodes, its pair and the dump quad
+VGA_PARTS = {"xqd": "vga_diodes", "xqp": "vga_pair", "xqx": "vga_dump"}
 # the six significant digits of show and post.log
 AREA_DIGITS = 1e-5
 REPRODUCED_DB = 0.5
@@ -96,6 +98,14 @@ def block_of(path, nets):
         raise MeasurementError(f"{path} is in no block")
     block = BLOCKS[words[1]]
     return core_block(nets, ".".join(words[:2])) if block == "core" else block
+
+
+def vga_part(path):
+    name = path.split(".")[-1]
+    for prefix, part in VGA_PARTS.items():
+        if name.startswith(prefix):
+            return part
+    raise MeasurementError(f"{path} is in no part of the vga")
 
 
 def device_name(path):
@@ -219,7 +229,10 @@ def replay_deck(deck_text, paths):
 def block_areas(areas, blocks, block):
     if block == "all":
         return dict(areas)
-    chosen = {path: area for path, area in areas.items() if blocks[path] == block}
+    if block in VGA_PARTS.values():
+        chosen = {path: area for path, area in areas.items() if blocks[path] == "vga" and vga_part(path) == block}
+    else:
+        chosen = {path: area for path, area in areas.items() if blocks[path] == block}
     if not chosen:
         raise MeasurementError(f"no device in block {block}")
     return chosen
@@ -267,8 +280,8 @@ def replay_one(sample, folder, instances, areas):
     deck, cells = (sample / "run.sp").read_text(), (sample / "cells.spice").read_text()
     paths = [path for path, _, _, _ in instances]
     library = hbt_library(deck).read_text(errors="replace")
-    replayed = replay_cells(cells, instances, areas) + replay_subcircuit(library)
-    prepare(folder, sample.parent.parent.parent / "spice" / ".spiceinit", replay_deck(deck, paths), replayed)
+    netlist_text = replay_cells(cells, instances, areas) + replay_subcircuit(library)
+    prepare(folder, sample.parent.parent.parent / "spice" / ".spiceinit", replay_deck(deck, paths), netlist_text)
     applied = shown_areas(simulate(folder), paths)
     for path in paths:
         if abs(applied[path] - areas.get(path, 1.0)) > AREA_DIGITS * 10:
@@ -276,7 +289,7 @@ def replay_one(sample, folder, instances, areas):
     return hd2_of(folder)
 
 
-def replay_seeds(run, corner, seeds, out, jobs):
+def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
     """[{seed, own, hd2: {block: dBc or None}, counts}] for each seed, the runs spread over the jobs."""
     samples, results, futures = {}, [], {}
     for seed in seeds:
@@ -290,11 +303,11 @@ def replay_seeds(run, corner, seeds, out, jobs):
             blocks = {path: block_of(path, nets) for path, _, _, nets in instances}
             counts = {block: list(blocks.values()).count(block) for block in sorted(set(blocks.values()))}
             results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts})
-            for block in REPLAYED:
+            for block in replayed:
                 futures[(seed, block)] = pool.submit(replay_one, sample, out / f"seed_{seed}" / block, instances,
                                                      block_areas(areas, blocks, block))
         for result in results:
-            for block in REPLAYED:
+            for block in replayed:
                 try:
                     result["hd2"][block] = futures[(result["seed"], block)].result()
                 except (MeasurementError, SimulationError, rawfile.RawFileError, OSError) as error:
@@ -312,8 +325,8 @@ def reproduced(result, tolerance=REPRODUCED_DB):
 
 
 def leading_block(result):
-    """The replayed block alone that gives the largest HD2, and that HD2."""
-    alone = [(value, block) for block, value in result["hd2"].items() if block != "all" and value is not None]
+    """The replayed block alone that gives the largest HD2, and that HD2 (the vga's parts are not blocks)."""
+    alone = [(value, block) for block, value in result["hd2"].items() if block in REPLAYED[:-1] and value is not None]
     if not alone:
         raise MeasurementError(f"seed {result['seed']}: no block has a figure")
     value, block = max(alone)
@@ -325,7 +338,7 @@ def table(results):
         return "failed" if value is None else f"{value:.1f}"
     lines = ["| areas of | " + " | ".join(f"seed {result['seed']}" for result in results) + " |",
              "|---|" + "---|" * len(results)]
-    for block in REPLAYED:
+    for block in results[0]["hd2"]:
         lines.append(f"| {block} | " + " | ".join(cell(result["hd2"].get(block)) for result in results) + " |")
     lines.append("| seed's own run | " + " | ".join(cell(result["own"]) for result in results) + " |")
     return "\n".join(lines)
@@ -336,7 +349,7 @@ def write_csv(path, results):
         writer = csv.writer(stream)
         writer.writerow(["seed", "block", "hd2_dbc"])
         for result in results:
-            for block in REPLAYED:
+            for block in result["hd2"]:
                 value = result["hd2"].get(block)
                 writer.writerow([result["seed"], block, "" if value is None else f"{value:.3f}"])
             writer.writerow([result["seed"], "own", "" if result["own"] is None else f"{result['own']:.3f}"])
@@ -349,6 +362,7 @@ def main(argv):
     parser.add_argument("--seeds", default="", help="seeds to replay, the three worst of the run if none")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--vga-parts", action="store_true", help="replay the vga's diodes, pair and dump quad apart too")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= JOBS_MAX:
         parser.error(f"--jobs must be 1 to {JOBS_MAX}")
@@ -359,7 +373,8 @@ def main(argv):
             figures = spread.seed_figures(arguments.run, arguments.corner)
             seeds = [seed for seed, _ in spread.worst_seeds(figures)]
         arguments.out.mkdir(parents=True, exist_ok=True)
-        results = replay_seeds(arguments.run, arguments.corner, seeds, arguments.out, arguments.jobs)
+        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:]
+        results = replay_seeds(arguments.run, arguments.corner, seeds, arguments.out, arguments.jobs, replayed)
     except (MeasurementError, SimulationError, OSError, ValueError) as error:
         print(f"replay: {error}", file=sys.stderr)
         return 1

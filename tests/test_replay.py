@@ -143,6 +143,16 @@ def test_block_areas():
         replay.block_areas(areas, blocks, "cascode")
 
 
+def test_vga_parts_by_instance_name():
+    assert [replay.vga_part(f"xdut.xvga.{name}") for name in ("xqdp[3]", "xqpn[0]", "xqxnp[1]")] == \
+        ["vga_diodes", "vga_pair", "vga_dump"]
+    with pytest.raises(MeasurementError, match="no part"):
+        replay.vga_part("xdut.xvga.xq9")
+    areas = {"xdut.xvga.xqdp[0]": 1.1, "xdut.xvga.xqpp[0]": 0.9, "xdut.xcore.x10": 1.2}
+    blocks = {"xdut.xvga.xqdp[0]": "vga", "xdut.xvga.xqpp[0]": "vga", "xdut.xcore.x10": "gm"}
+    assert replay.block_areas(areas, blocks, "vga_pair") == {"xdut.xvga.xqpp[0]": 0.9}
+
+
 # figures
 def result(own, together, **alone):
     return {"seed": 7, "own": own, "hd2": {"all": together, **alone}}
@@ -157,7 +167,8 @@ def test_reproduced_within_half_a_db(own, together, expected):
 
 @pytest.mark.parametrize("alone, expected", [({"gm": -52.0, "vga": -57.0}, ("gm", -52.0)),
                                              ({"vga": -57.0, "gm": -52.0}, ("gm", -52.0)),
-                                             ({"gm": None, "vga": -57.0}, ("vga", -57.0))])
+                                             ({"gm": None, "vga": -57.0}, ("vga", -57.0)),
+                                             ({"vga_pair": -51.0, "vga": -57.0}, ("vga", -57.0))])
 def test_leading_block_in_both_orders(alone, expected):
     # all blocks together is larger still, and is never the leading block
     assert replay.leading_block(result(-50.0, -50.0, **alone)) == expected
