@@ -205,3 +205,8 @@ def test_hd2_at_the_wrong_level_or_without_a_file_fails(tmp_path):
 def test_table_marks_a_failed_replay():
     text = replay.table([{"seed": 15, "own": -49.5, "hd2": {"all": -49.6, "vga": None}}])
     assert "| vga | failed |" in text and "| all | -49.6 |" in text and "| seed's own run | -49.5 |" in text
+
+
+def test_missing_sample_folder_fails(cases, tmp_path, capsys):
+    assert replay.main([str(cases / "spread"), "--corner", "fast", "--seeds", "9", "--out", str(tmp_path)]) == 1
+    assert "fast_sample_9 is not a folder" in capsys.readouterr().err
