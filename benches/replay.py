@@ -108,6 +108,25 @@ def vga_part(path):
     raise MeasurementError(f"{path} is in no part of the vga")
 
 
+def vga_ratio_error(areas):
+    """eps = (m - 1) / (m + 1) of the vga, m = (A_pp A_dn) / (A_pn A_dp) from the summed areas of each side.
+
+    The pair device on the base INN (xqpp) mirrors the diode on INN (xqdn), so m is the error of the
+    cell's current ratio, and the cell's HD2 is about eps x / 2 at a modulation x.
+    """
+    sums = {}
+    for path, area in areas.items():
+        words = path.split(".")
+        if len(words) > 2 and words[1] == "xvga":
+            group = re.match(r"(xq[dp][pn])\[", words[-1])
+            if group:
+                sums[group.group(1)] = sums.get(group.group(1), 0.0) + area
+    if sorted(sums) != ["xqdn", "xqdp", "xqpn", "xqpp"]:
+        raise MeasurementError(f"the vga's diodes and pair are not all there ({', '.join(sorted(sums)) or 'none'})")
+    ratio = sums["xqpp"] * sums["xqdn"] / (sums["xqpn"] * sums["xqdp"])
+    return (ratio - 1) / (ratio + 1)
+
+
 def device_name(path):
     return f"q.{path}.qnpn13g2"
 
@@ -302,7 +321,8 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
             instances, areas = probes[seed].result()
             blocks = {path: block_of(path, nets) for path, _, _, nets in instances}
             counts = {block: list(blocks.values()).count(block) for block in sorted(set(blocks.values()))}
-            results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts})
+            results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts,
+                            "vga_eps": vga_ratio_error(areas)})
             for block in replayed:
                 futures[(seed, block)] = pool.submit(replay_one, sample, out / f"seed_{seed}" / block, instances,
                                                      block_areas(areas, blocks, block))
@@ -341,6 +361,8 @@ def table(results):
     for block in results[0]["hd2"]:
         lines.append(f"| {block} | " + " | ".join(cell(result["hd2"].get(block)) for result in results) + " |")
     lines.append("| seed's own run | " + " | ".join(cell(result["own"]) for result in results) + " |")
+    if all("vga_eps" in result for result in results):
+        lines.append("| vga eps from the areas, % | " + " | ".join(f"{100 * result['vga_eps']:+.2f}" for result in results) + " |")
     return "\n".join(lines)
 
 

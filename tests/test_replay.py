@@ -153,6 +153,19 @@ def test_vga_parts_by_instance_name():
     assert replay.block_areas(areas, blocks, "vga_pair") == {"xdut.xvga.xqpp[0]": 0.9}
 
 
+@pytest.mark.parametrize("group, eps", [("xqpp", 0.1 / 2.1), ("xqdn", 0.1 / 2.1), ("xqpn", -0.1 / 2.1), ("xqdp", -0.1 / 2.1)])
+def test_vga_ratio_error_known_answer_and_sign(group, eps):
+    areas = {f"xdut.xvga.{name}[{index}]": 1.0 for name in ("xqdp", "xqdn", "xqpp", "xqpn") for index in range(2)}
+    areas |= {f"xdut.xvga.{group}[{index}]": 1.1 for index in range(2)}
+    areas["xdut.xvga.xqxpp[0]"] = 1.3
+    assert replay.vga_ratio_error(areas) == pytest.approx(eps, rel=1e-9)
+
+
+def test_vga_ratio_error_without_the_pair_fails():
+    with pytest.raises(MeasurementError, match="not all there"):
+        replay.vga_ratio_error({"xdut.xvga.xqdp[0]": 1.0, "xdut.xvga.xqdn[0]": 1.0, "xdut.xcore.x10": 1.0})
+
+
 # figures
 def result(own, together, **alone):
     return {"seed": 7, "own": own, "hd2": {"all": together, **alone}}
