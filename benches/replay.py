@@ -22,6 +22,9 @@ KIT_LIBRARY = "sg13g2_hbt_mod.lib"
 # top-level instance of the chain that holds each block's devices
 BLOCKS = {"xin": "ef_in", "xcore": "core", "xvga": "vga", "xcascode": "cascode", "xout": "ef_out"}
 REPLAYED = ["ef_in", "gm", "gain_fixed", "vga", "cascode", "ef_out", "all"]
+# every npn at its area with the seed's own MOS, resistor and capacitor draws, which must give the seed's HD2
+OWN_DRAWS = "all_own_draws"
+EXACT_DB = 0.05
 # the vga's instances by name: its diodes, its pair and the dump quad
 VGA_PARTS = {"xqd": "vga_diodes", "xqp": "vga_pair", "xqx": "vga_dump"}
 # the six significant digits of show and post.log
@@ -178,11 +181,11 @@ def shown_areas(log_text, paths):
 
 # replay deck
 
-def nominal_deck(deck_text):
+def nominal_deck(deck_text, libraries=r"\S+"):
     """The seed's deck on the kit's nominal libraries (no mismatch of MOS, resistors, capacitors or npn)."""
     lines, changed = [], 0
     for line in deck_text.splitlines():
-        match = re.match(r"(\s*\.lib\s+\S+\s+)(\S+)_mismatch\s*$", line, re.IGNORECASE)
+        match = re.match(rf"(\s*\.lib\s+\S+/(?:{libraries})\s+)(\S+)_mismatch\s*$", line, re.IGNORECASE)
         if match:
             line, changed = match.group(1) + match.group(2), changed + 1
         lines.append(line)
@@ -198,8 +201,12 @@ def hbt_library(deck_text):
     return Path(match.group(1)) / KIT_LIBRARY
 
 
-def replay_subcircuit(library_text):
-    """The kit's nominal npn13G2 under a new name, its area an instance parameter."""
+def replay_subcircuit(library_text, draw=False):
+    """The kit's nominal npn13G2 under a new name, its area an instance parameter.
+
+    With draw, each instance takes one unused draw where the kit's draws its area, so that the MOS,
+    resistors and capacitors after it get the same draws as in the seed's own run.
+    """
     match = re.search(r"^\.subckt\s+npn13G2\s+c\s+b\s+e\s+bn\s*\n(.*?)^\.ends\s+npn13G2\s*$", library_text,
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
@@ -211,7 +218,8 @@ def replay_subcircuit(library_text):
                           flags=re.IGNORECASE | re.MULTILINE)
     if count != 1:
         raise MeasurementError(f"{count} Qnpn13G2 lines in the npn13G2 of {KIT_LIBRARY}")
-    return f".subckt {REPLAY_DEVICE} c b e bn qarea=1\n{body}.ends {REPLAY_DEVICE}\n"
+    drawn = ".param qdraw='agauss(1, 0.1, 1)'\n" if draw else ""
+    return f".subckt {REPLAY_DEVICE} c b e bn qarea=1\n{drawn}{body}.ends {REPLAY_DEVICE}\n"
 
 
 def replay_cells(cells_text, instances, areas):
@@ -239,9 +247,13 @@ def replay_cells(cells_text, instances, areas):
     return "\n".join(lines) + "\n"
 
 
-def replay_deck(deck_text, paths):
-    """The nominal deck, showing every device's area before its transient so that the replay can be checked."""
-    before, transient, after = control_before_transient(nominal_deck(deck_text))
+def replay_deck(deck_text, paths, own_draws=False):
+    """The nominal deck, showing every device's area before its transient so that the replay can be checked.
+
+    With own_draws, only the npn library goes nominal.
+    """
+    deck = nominal_deck(deck_text, r"cornerHBT\.lib" if own_draws else r"\S+")
+    before, transient, after = control_before_transient(deck)
     return "\n".join(before + show_lines(paths) + transient + after) + "\n"
 
 
@@ -295,12 +307,12 @@ def seed_areas(sample, folder):
     return instances, shown_areas(simulate(folder), paths)
 
 
-def replay_one(sample, folder, instances, areas):
+def replay_one(sample, folder, instances, areas, own_draws=False):
     deck, cells = (sample / "run.sp").read_text(), (sample / "cells.spice").read_text()
     paths = [path for path, _, _, _ in instances]
     library = hbt_library(deck).read_text(errors="replace")
-    netlist_text = replay_cells(cells, instances, areas) + replay_subcircuit(library)
-    prepare(folder, sample.parent.parent.parent / "spice" / ".spiceinit", replay_deck(deck, paths), netlist_text)
+    netlist_text = replay_cells(cells, instances, areas) + replay_subcircuit(library, own_draws)
+    prepare(folder, sample.parent.parent.parent / "spice" / ".spiceinit", replay_deck(deck, paths, own_draws), netlist_text)
     applied = shown_areas(simulate(folder), paths)
     for path in paths:
         if abs(applied[path] - areas.get(path, 1.0)) > AREA_DIGITS * 10:
@@ -324,8 +336,9 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
             results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts,
                             "vga_eps": vga_ratio_error(areas)})
             for block in replayed:
+                own_draws = block == OWN_DRAWS
                 futures[(seed, block)] = pool.submit(replay_one, sample, out / f"seed_{seed}" / block, instances,
-                                                     block_areas(areas, blocks, block))
+                                                     block_areas(areas, blocks, "all" if own_draws else block), own_draws)
         for result in results:
             for block in replayed:
                 try:
@@ -338,10 +351,15 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
 
 # figures
 
-def reproduced(result, tolerance=REPRODUCED_DB):
+def reproduced(result, tolerance=REPRODUCED_DB, block="all"):
     """Whether all blocks together give the seed's own HD2; a missing figure on either side never does."""
-    together, own = result["hd2"].get("all"), result["own"]
+    together, own = result["hd2"].get(block), result["own"]
     return together is not None and own is not None and abs(together - own) <= tolerance
+
+
+def difference(result, block):
+    together, own = result["hd2"].get(block), result["own"]
+    return "n/a" if together is None or own is None else f"{together - own:+.2f} dB"
 
 
 def leading_block(result):
@@ -385,6 +403,7 @@ def main(argv):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--vga-parts", action="store_true", help="replay the vga's diodes, pair and dump quad apart too")
+    parser.add_argument("--blocks", default="", help="replay only these rows, for example all_own_draws")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= JOBS_MAX:
         parser.error(f"--jobs must be 1 to {JOBS_MAX}")
@@ -395,7 +414,12 @@ def main(argv):
             figures = spread.seed_figures(arguments.run, arguments.corner)
             seeds = [seed for seed, _ in spread.worst_seeds(figures)]
         arguments.out.mkdir(parents=True, exist_ok=True)
-        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:]
+        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:] + [OWN_DRAWS]
+        if arguments.blocks.split():
+            unknown = sorted(set(arguments.blocks.split()) - set(REPLAYED) - set(VGA_PARTS.values()) - {OWN_DRAWS})
+            if unknown:
+                raise MeasurementError(f"no block {', '.join(unknown)}")
+            replayed = arguments.blocks.split()
         results = replay_seeds(arguments.run, arguments.corner, seeds, arguments.out, arguments.jobs, replayed)
     except (MeasurementError, SimulationError, OSError, ValueError) as error:
         print(f"replay: {error}", file=sys.stderr)
@@ -409,16 +433,22 @@ def main(argv):
     print("devices per block: " + ", ".join(f"{block} {count}" for block, count in sorted(results[0]["counts"].items())))
     status = 0
     for result in results:
-        ok = reproduced(result)
-        status |= 0 if ok and all(value is not None for value in result["hd2"].values()) else 1
-        together, own = result["hd2"].get("all"), result["own"]
-        difference = "n/a" if together is None or own is None else f"{together - own:+.2f} dB"
-        try:
-            block, value = leading_block(result)
-            largest = f", largest alone {block} at {value:.1f} dBc"
-        except MeasurementError:
-            largest = ", no block alone has a figure"
-        print(f"seed {result['seed']}: all blocks {difference} from its own run, {'reproduced' if ok else 'NOT reproduced'}{largest}")
+        status |= 0 if all(value is not None for value in result["hd2"].values()) else 1
+        if "all" in result["hd2"]:
+            ok = reproduced(result)
+            status |= 0 if ok else 1
+            try:
+                block, value = leading_block(result)
+                largest = f", largest alone {block} at {value:.1f} dBc"
+            except MeasurementError:
+                largest = ", no block alone has a figure"
+            print(f"seed {result['seed']}: all blocks {difference(result, 'all')} from its own run, "
+                  f"{'reproduced' if ok else 'NOT reproduced'}{largest}")
+        if OWN_DRAWS in result["hd2"]:
+            exact = reproduced(result, EXACT_DB, OWN_DRAWS)
+            status |= 0 if exact else 1
+            print(f"seed {result['seed']}: with its own MOS, resistor and capacitor draws {difference(result, OWN_DRAWS)}, "
+                  f"{'exact' if exact else 'NOT exact'}")
     return status
 
 

@@ -109,6 +109,14 @@ def test_replay_subcircuit_takes_the_area(cases):
     assert "R1 bn s1 1" in lines
 
 
+def test_replay_with_own_draws_keeps_every_other_mismatch_library(cases, texts):
+    text = replay.replay_subcircuit((cases / "replay" / "hbt_mod.lib").read_text(), draw=True)
+    assert text.splitlines()[1] == ".param qdraw='agauss(1, 0.1, 1)'"
+    deck = replay.replay_deck(texts[0], ["xdut.xcore.x10"], own_draws=True)
+    assert ".lib /kit/models/cornerHBT.lib hbt_bcs\n" in deck
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ff_mismatch\n" in deck and "res_bcs_mismatch\n" in deck
+
+
 def test_replay_subcircuit_from_a_mismatch_library_fails(cases):
     library = (cases / "replay" / "hbt_mod.lib").read_text().replace("dtemp=dtemp m=1", "dtemp=dtemp m=1 area=qarea")
     with pytest.raises(MeasurementError, match="not the nominal"):
@@ -218,6 +226,12 @@ def test_hd2_at_the_wrong_level_or_without_a_file_fails(tmp_path):
 def test_table_marks_a_failed_replay():
     text = replay.table([{"seed": 15, "own": -49.5, "hd2": {"all": -49.6, "vga": None}}])
     assert "| vga | failed |" in text and "| all | -49.6 |" in text and "| seed's own run | -49.5 |" in text
+
+
+def test_unknown_block_fails(cases, tmp_path, capsys):
+    assert replay.main([str(cases / "spread"), "--corner", "fast", "--seeds", "1", "--blocks", "vga bias",
+                        "--out", str(tmp_path)]) == 1
+    assert "no block bias" in capsys.readouterr().err
 
 
 def test_missing_sample_folder_fails(cases, tmp_path, capsys):
