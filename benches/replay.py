@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -24,6 +26,8 @@ BLOCKS = {"xin": "ef_in", "xcore": "core", "xvga": "vga", "xcascode": "cascode",
 REPLAYED = ["ef_in", "gm", "gain_fixed", "vga", "cascode", "ef_out", "all"]
 # every npn at its area with the seed's own MOS, resistor and capacitor draws, which must give the seed's HD2
 OWN_DRAWS = "all_own_draws"
+# every npn at area 1 with those draws, the share of the MOS, resistors and capacitors
+PASSIVES = "mos_passives"
 EXACT_DB = 0.05
 # the vga's instances by name: its diodes, its pair and the dump quad
 VGA_PARTS = {"xqd": "vga_diodes", "xqp": "vga_pair", "xqx": "vga_dump"}
@@ -218,8 +222,10 @@ def replay_subcircuit(library_text, draw=False):
                           flags=re.IGNORECASE | re.MULTILINE)
     if count != 1:
         raise MeasurementError(f"{count} Qnpn13G2 lines in the npn13G2 of {KIT_LIBRARY}")
-    drawn = ".param qdraw='agauss(1, 0.1, 1)'\n" if draw else ""
-    return f".subckt {REPLAY_DEVICE} c b e bn qarea=1\n{drawn}{body}.ends {REPLAY_DEVICE}\n"
+    if draw:
+        # a parameter that nothing uses may never be evaluated, so the draw enters the area times zero
+        body = ".param qdraw='agauss(1, 0.1, 1)'\n" + body.replace("area=qarea", "area='qarea + 0 * qdraw'")
+    return f".subckt {REPLAY_DEVICE} c b e bn qarea=1\n{body}.ends {REPLAY_DEVICE}\n"
 
 
 def replay_cells(cells_text, instances, areas):
@@ -336,9 +342,10 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
             results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts,
                             "vga_eps": vga_ratio_error(areas)})
             for block in replayed:
-                own_draws = block == OWN_DRAWS
+                own_draws = block in (OWN_DRAWS, PASSIVES)
+                chosen = {} if block == PASSIVES else block_areas(areas, blocks, "all" if own_draws else block)
                 futures[(seed, block)] = pool.submit(replay_one, sample, out / f"seed_{seed}" / block, instances,
-                                                     block_areas(areas, blocks, "all" if own_draws else block), own_draws)
+                                                     chosen, own_draws)
         for result in results:
             for block in replayed:
                 try:
@@ -393,30 +400,35 @@ def write_csv(path, results):
                 value = result["hd2"].get(block)
                 writer.writerow([result["seed"], block, "" if value is None else f"{value:.3f}"])
             writer.writerow([result["seed"], "own", "" if result["own"] is None else f"{result['own']:.3f}"])
+            writer.writerow([result["seed"], "vga_eps", f"{result['vga_eps']:.5f}"])
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="benches/replay.py", description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff run folder of the hd testbench with samples")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--seeds", default="", help="seeds to replay, the three worst of the run if none")
+    parser.add_argument("--seeds", default="", help="seeds to replay, the three worst of the run if none, or all")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--vga-parts", action="store_true", help="replay the vga's diodes, pair and dump quad apart too")
-    parser.add_argument("--blocks", default="", help="replay only these rows, for example all_own_draws")
+    parser.add_argument("--blocks", default="", help="replay only these rows, for example all_own_draws, or none for the areas alone")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= JOBS_MAX:
         parser.error(f"--jobs must be 1 to {JOBS_MAX}")
     try:
-        if arguments.seeds.split():
+        if arguments.seeds == "all":
+            seeds = list(spread.sample_folders(arguments.run, arguments.corner))
+        elif arguments.seeds.split():
             seeds = [int(seed) for seed in arguments.seeds.split()]
         else:
             figures = spread.seed_figures(arguments.run, arguments.corner)
             seeds = [seed for seed, _ in spread.worst_seeds(figures)]
         arguments.out.mkdir(parents=True, exist_ok=True)
-        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:] + [OWN_DRAWS]
-        if arguments.blocks.split():
-            unknown = sorted(set(arguments.blocks.split()) - set(REPLAYED) - set(VGA_PARTS.values()) - {OWN_DRAWS})
+        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:] + [OWN_DRAWS, PASSIVES]
+        if arguments.blocks == "none":
+            replayed = []
+        elif arguments.blocks.split():
+            unknown = sorted(set(arguments.blocks.split()) - set(REPLAYED) - set(VGA_PARTS.values()) - {OWN_DRAWS, PASSIVES})
             if unknown:
                 raise MeasurementError(f"no block {', '.join(unknown)}")
             replayed = arguments.blocks.split()
@@ -429,7 +441,10 @@ def main(argv):
     text = table(results)
     (arguments.out / "replay.md").write_text(text + "\n")
     print(f"HD2 in dBc, {arguments.run} at {arguments.corner}, every other npn at area 1")
-    print(text)
+    # a wide table stays in replay.md
+    print(text if len(results) <= 12 else f"{len(results)} seeds, see {arguments.out / 'replay.md'}")
+    eps = np.array([result["vga_eps"] for result in results])
+    print(f"vga eps over {len(eps)} seeds: rms {100 * np.sqrt(np.mean(eps ** 2)):.2f} %, largest {100 * np.max(np.abs(eps)):.2f} %")
     print("devices per block: " + ", ".join(f"{block} {count}" for block, count in sorted(results[0]["counts"].items())))
     status = 0
     for result in results:

@@ -112,6 +112,7 @@ def test_replay_subcircuit_takes_the_area(cases):
 def test_replay_with_own_draws_keeps_every_other_mismatch_library(cases, texts):
     text = replay.replay_subcircuit((cases / "replay" / "hbt_mod.lib").read_text(), draw=True)
     assert text.splitlines()[1] == ".param qdraw='agauss(1, 0.1, 1)'"
+    assert "Qnpn13G2 c b e s1 t npn13G2_NX_vbic dtemp=dtemp m=1 area='qarea + 0 * qdraw'" in text.splitlines()
     deck = replay.replay_deck(texts[0], ["xdut.xcore.x10"], own_draws=True)
     assert ".lib /kit/models/cornerHBT.lib hbt_bcs\n" in deck
     assert ".lib /kit/models/cornerMOSlv.lib mos_ff_mismatch\n" in deck and "res_bcs_mismatch\n" in deck
