@@ -392,9 +392,10 @@ def table(results):
 
 
 def write_csv(path, results):
+    """HD2 of each row in dBc, the seed's own HD2 and the vga's eps as a fraction."""
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["seed", "block", "hd2_dbc"])
+        writer.writerow(["seed", "row", "value"])
         for result in results:
             for block in result["hd2"]:
                 value = result["hd2"].get(block)

@@ -238,3 +238,9 @@ def test_unknown_block_fails(cases, tmp_path, capsys):
 def test_missing_sample_folder_fails(cases, tmp_path, capsys):
     assert replay.main([str(cases / "spread"), "--corner", "fast", "--seeds", "9", "--out", str(tmp_path)]) == 1
     assert "fast_sample_9 is not a folder" in capsys.readouterr().err
+
+
+def test_csv_rows(tmp_path):
+    replay.write_csv(tmp_path / "replay.csv", [{"seed": 15, "own": -49.5, "hd2": {"vga": -53.61, "gm": None}, "vga_eps": -0.0467}])
+    assert (tmp_path / "replay.csv").read_text().splitlines() == [
+        "seed,row,value", "15,vga,-53.610", "15,gm,", "15,own,-49.500", "15,vga_eps,-0.04670"]
