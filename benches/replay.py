@@ -339,8 +339,13 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
             instances, areas = probes[seed].result()
             blocks = {path: block_of(path, nets) for path, _, _, nets in instances}
             counts = {block: list(blocks.values()).count(block) for block in sorted(set(blocks.values()))}
+            try:
+                eps = vga_ratio_error(areas)
+            except MeasurementError as error:
+                print(f"replay: seed {seed}: {error}", file=sys.stderr)
+                eps = None
             results.append({"seed": seed, "own": spread.figure_of(sample / "post.log"), "hd2": {}, "counts": counts,
-                            "vga_eps": vga_ratio_error(areas)})
+                            "vga_eps": eps})
             for block in replayed:
                 own_draws = block in (OWN_DRAWS, PASSIVES)
                 chosen = {} if block == PASSIVES else block_areas(areas, blocks, "all" if own_draws else block)
@@ -386,7 +391,7 @@ def table(results):
     for block in results[0]["hd2"]:
         lines.append(f"| {block} | " + " | ".join(cell(result["hd2"].get(block)) for result in results) + " |")
     lines.append("| seed's own run | " + " | ".join(cell(result["own"]) for result in results) + " |")
-    if all("vga_eps" in result for result in results):
+    if all(result.get("vga_eps") is not None for result in results):
         lines.append("| vga eps from the areas, % | " + " | ".join(f"{100 * result['vga_eps']:+.2f}" for result in results) + " |")
     return "\n".join(lines)
 
@@ -401,7 +406,8 @@ def write_csv(path, results):
                 value = result["hd2"].get(block)
                 writer.writerow([result["seed"], block, "" if value is None else f"{value:.3f}"])
             writer.writerow([result["seed"], "own", "" if result["own"] is None else f"{result['own']:.3f}"])
-            writer.writerow([result["seed"], "vga_eps", f"{result['vga_eps']:.5f}"])
+            eps = result.get("vga_eps")
+            writer.writerow([result["seed"], "vga_eps", "" if eps is None else f"{eps:.5f}"])
 
 
 def main(argv):
@@ -444,8 +450,9 @@ def main(argv):
     print(f"HD2 in dBc, {arguments.run} at {arguments.corner}, every other npn at area 1")
     # a wide table stays in replay.md
     print(text if len(results) <= 12 else f"{len(results)} seeds, see {arguments.out / 'replay.md'}")
-    eps = np.array([result["vga_eps"] for result in results])
-    print(f"vga eps over {len(eps)} seeds: rms {100 * np.sqrt(np.mean(eps ** 2)):.2f} %, largest {100 * np.max(np.abs(eps)):.2f} %")
+    if all(result.get("vga_eps") is not None for result in results):
+        eps = np.array([result["vga_eps"] for result in results])
+        print(f"vga eps over {len(eps)} seeds: rms {100 * np.sqrt(np.mean(eps ** 2)):.2f} %, largest {100 * np.max(np.abs(eps)):.2f} %")
     print("devices per block: " + ", ".join(f"{block} {count}" for block, count in sorted(results[0]["counts"].items())))
     status = 0
     for result in results:
