@@ -452,7 +452,7 @@ def main(argv):
     print(text if len(results) <= 12 else f"{len(results)} seeds, see {arguments.out / 'replay.md'}")
     if all(result.get("vga_eps") is not None for result in results):
         eps = np.array([result["vga_eps"] for result in results])
-        print(f"vga eps over {len(eps)} seeds: rms {100 * np.sqrt(np.mean(eps ** 2)):.2f} %, largest {100 * np.max(np.abs(eps)):.2f} %")
+        print(f"vga eps over {len(eps)} seed{'' if len(eps) == 1 else 's'}: rms {100 * np.sqrt(np.mean(eps ** 2)):.2f} %, largest {100 * np.max(np.abs(eps)):.2f} %")
     print("devices per block: " + ", ".join(f"{block} {count}" for block, count in sorted(results[0]["counts"].items())))
     status = 0
     for result in results:
