@@ -236,7 +236,7 @@ redesigned output stack) and the notes named there.
      - costs margin on a binding row
      - The per-block area replay of the three worst of 100 seeds at fast puts the worst seeds on the vga,
        whose pair-to-diode area error alone gives -53.6 to -56.1 dBc (notes "Chain: HD2 spread under
-       mismatch"). The cascode now carries 1.98 mA instead of 1.67 mA, which lowers the HD2 that an
+       mismatch, set by the vga's pair-to-diode areas"). The cascode now carries 1.98 mA instead of 1.67 mA, which lowers the HD2 that an
        offset makes at its emitter. The spread at fast after the change is in the records; where it misses
        the target it stays open in signoff/pending.
      - ``make hd2-spread`` (100 seeds at fast), ``make area-replay``, ``make vce-seeds``, recorded

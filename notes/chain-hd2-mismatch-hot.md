@@ -14,7 +14,11 @@ hd2_mismatch row is judged at tt, where the same seed gives -51.5 dBc, so the ro
 
 ## Cause
 
-Not settled. The medians say that the extracted core makes the chain 2 to 3 dB more sensitive to mismatch,
+Settled later by the per-block area replay over 100 seeds at fast (notes "Chain: HD2 spread under
+mismatch, set by the vga's pair-to-diode areas"): the worst seeds are set by the vga's static
+pair-to-diode area term. What follows is the reading made before that replay.
+
+At the time, not settled. The medians say that the extracted core makes the chain 2 to 3 dB more sensitive to mismatch,
 which a new order of draws alone would not do over 20 seeds. Two changes came with the extraction. The MID
 nets carry 63 fF each, where the schematic had 15 fF, and the gm tail nodes carry 137 fF each, 65 fF of it
 between them. In the same run the common-mode gain from the input pins to the output pins rose from
