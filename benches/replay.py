@@ -51,34 +51,15 @@ def npn_instances(texts, top=TOP_INSTANCE):
 
     The areas are set line by line, so a subcircuit with npn devices that is instantiated twice fails.
     """
-    circuits, tops = netlist.read_subcircuits(texts)
-    chosen = [entry for entry in tops if entry[0] == top]
-    if len(chosen) != 1:
-        raise MeasurementError(f"{len(chosen)} top-level instances named {top}")
+    tops = [entry for entry in netlist.read_subcircuits(texts)[1] if entry[0] == top]
+    if len(tops) != 1:
+        raise MeasurementError(f"{len(tops)} top-level instances named {top}")
     found, seen = [], set()
-
-    def walk(name, nodes, model, parent, prefix, mapping):
-        nets = [mapping.get(node, "0" if node in netlist.GROUND else f"{prefix}.{node}" if prefix else node) for node in nodes]
-        nets = ["0" if net in netlist.GROUND else net for net in nets]
-        path = f"{prefix}.{name}" if prefix else name
-        if model == KIT_DEVICE:
-            if (parent, name) in seen:
-                raise MeasurementError(f"{name} of {parent} is instantiated more than once")
-            seen.add((parent, name))
-            found.append((path, parent, name, nets))
-            return
-        if model not in circuits:
-            return
-        ports, elements = circuits[model]
-        if len(ports) != len(nets):
-            raise MeasurementError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {model}")
-        inner = dict(zip(ports, nets))
-        for child, child_nodes, child_model in elements:
-            walk(child, child_nodes, child_model, model, path, inner)
-
-    walk(*chosen[0], None, "", {})
-    if not found:
-        raise MeasurementError(f"no {KIT_DEVICE} under {top}")
+    for path, _, nets, parent, name in netlist.device_instances(texts, top, [KIT_DEVICE]):
+        if (parent, name) in seen:
+            raise MeasurementError(f"{name} of {parent} is instantiated more than once")
+        seen.add((parent, name))
+        found.append((path, parent, name, nets))
     return found
 
 

@@ -48,8 +48,9 @@ def read_subcircuits(texts):
     return circuits, top
 
 
-def device_nets(texts, top_instance, models):
-    """[(device path, model, [nets])] for every instance of the given models under the named top-level instance."""
+def device_instances(texts, top_instance, models):
+    """[(device path, model, nets, subcircuit, instance)] for every instance of the given models under the
+    named top-level instance, in netlist order; subcircuit is the one that holds the instance line."""
     models = {model.lower() for model in models}
     circuits, top = read_subcircuits(texts)
     chosen = [entry for entry in top if entry[0] == top_instance.lower()]
@@ -57,12 +58,12 @@ def device_nets(texts, top_instance, models):
         raise MeasurementError(f"no top-level instance {top_instance}")
     found = []
 
-    def walk(name, nodes, model, prefix, mapping):
+    def walk(name, nodes, model, parent, prefix, mapping):
         nets = [mapping.get(node, "0" if node in GROUND else f"{prefix}.{node}" if prefix else node) for node in nodes]
         nets = ["0" if net in GROUND else net for net in nets]
         path = f"{prefix}.{name}" if prefix else name
         if model in models:
-            found.append((path, model, nets))
+            found.append((path, model, nets, parent, name))
             return
         if model not in circuits:
             return
@@ -71,13 +72,18 @@ def device_nets(texts, top_instance, models):
             raise MeasurementError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {model}")
         inner = dict(zip(ports, nets))
         for child, child_nodes, child_model in elements:
-            walk(child, child_nodes, child_model, path, inner)
+            walk(child, child_nodes, child_model, model, path, inner)
 
     for name, nodes, model in chosen:
-        walk(name, nodes, model, "", {})
+        walk(name, nodes, model, None, "", {})
     if not found:
         raise MeasurementError(f"no {' or '.join(sorted(models))} under {top_instance}")
     return found
+
+
+def device_nets(texts, top_instance, models):
+    """[(device path, model, [nets])] for every instance of the given models under the named top-level instance."""
+    return [(path, model, nets) for path, model, nets, _, _ in device_instances(texts, top_instance, models)]
 
 
 def npn_terminals(texts, top_instance):
