@@ -15,8 +15,9 @@ Every figure below is marked with the netlist it comes from:
 | model | the behavioural model, a cascade of five fitted stages (ef_in, gm, gain_fixed, vga, and cascode with ef_out), fitted at the same corner |
 | schematic | the schematic netlists alone |
 
-The simulated figures come from one `make datasheet` on commit 32895d5, which took 14 minutes on this
-machine's 8 cores. It makes two runs of `signoff sim`:
+The simulated figures come from one `make datasheet` on commit a23abbd, whose circuits are those of commit
+c5e5a2e with the redesigned output stack. It took 15 minutes on this machine's 8 cores. It makes two runs
+of `signoff sim`:
 
 | run | command | folder |
 |---|---|---|
@@ -30,10 +31,10 @@ README's, under Results, and the runs here do not replace it.
 
 | pin | type | function |
 |---|---|---|
-| INP, INN | analog input | differential IF input, AC coupled. The pins self-bias at about VCC - 0.1 V (2.396 V at tt, run D1) through about 3 kohm. |
-| OUTP, OUTN | analog output | differential output into the quantiser's input pair. The output common mode is 1.135 V at tt (run D1), inside the 0.75 to 1.35 V that the design review of the emblin plan gives (finding R5). |
+| INP, INN | analog input | differential IF input, AC coupled. The pins self-bias at about VCC - 0.1 V (2.396 V at tt, extracted, operating point of the power testbench in run D1) through about 3 kohm. |
+| OUTP, OUTN | analog output | differential output into the quantiser's input pair. The output common mode is 1.034 V at tt and spans 0.832 V (slow) to 1.259 V (fast) over the four corners (extracted, operating point of the power testbench in run D1), inside the 0.75 to 1.35 V that the design review of the emblin plan gives (finding R5). |
 | G2, G1, G0 | digital input | gain code, G2 the most significant bit, driven to 0 V or VCC in every testbench. Code 7 gives the highest gain. |
-| IREF | analog input | reference current. An external sink draws 200 uA from the pin, which sits at 1.25 V at tt (run D1). |
+| IREF | analog input | reference current. An external sink draws 200 uA from the pin, which sits at 1.25 V at tt (extracted, operating point of the power testbench in run D1). |
 | VCC | supply | 2.5 V nominal |
 | GND | ground | |
 
@@ -53,6 +54,7 @@ flow and no logic fault, and its specification rows judge it on transistors.
 | load | the quantiser's input pair: an sg13_hv_pmos pair with a 200 uA PMOS mirror tail, 2 kohm drains and 200 fF of cap_cmim on each gate |
 | tone | 1.6 GHz, band 1.5 to 1.7 GHz |
 | gain pins | driven through 1 kohm each |
+| input coupling at power-up | The driver's coupling must charge through the pins' self-bias of about 3 kohm within the supply ramp. A coupling of 20 pF does for a 1 us ramp, but 2 nF does not, and the ef_in followers then carry their current at up to 2.4 V of Vce for about 8 us (notes "Chain start-up: Vce while the input pins self-bias"). The condition holds until a power-down mode keeps the pins at VCM_IN. The testbenches that start from a supply ramp couple the source through 2 pF (function) and 20 pF (start-up), and the others through the 2 nF above. |
 
 The four corners below are the specification's locked corners. Every table gives all four, unless it says
 otherwise.
@@ -71,14 +73,14 @@ testbench, the model's from the stage responses of each code at tt (run D1).
 
 | code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
 |---|---|---|---|---|---|
-| 0 | 17.79 | 18.93 | 16.39 | 17.88 | 17.69 |
-| 1 | 18.98 | 20.07 | 17.62 | 19.01 | 18.88 |
-| 2 | 19.99 | 21.03 | 18.67 | 19.96 | 19.89 |
-| 3 | 20.87 | 21.85 | 19.59 | 20.78 | 20.77 |
-| 4 | 21.64 | 22.58 | 20.41 | 21.50 | 21.54 |
-| 5 | 22.33 | 23.22 | 21.13 | 22.13 | 22.23 |
-| 6 | 22.95 | 23.80 | 21.79 | 22.70 | 22.85 |
-| 7 | 23.51 | 24.32 | 22.39 | 23.22 | 23.41 |
+| 0 | 17.77 | 18.91 | 16.38 | 17.86 | 17.67 |
+| 1 | 18.96 | 20.05 | 17.61 | 18.99 | 18.86 |
+| 2 | 19.97 | 21.00 | 18.67 | 19.94 | 19.87 |
+| 3 | 20.85 | 21.83 | 19.58 | 20.76 | 20.75 |
+| 4 | 21.63 | 22.56 | 20.40 | 21.48 | 21.53 |
+| 5 | 22.31 | 23.20 | 21.13 | 22.12 | 22.21 |
+| 6 | 22.93 | 23.78 | 21.78 | 22.69 | 22.83 |
+| 7 | 23.50 | 24.30 | 22.38 | 23.20 | 23.40 |
 | span, code 7 over code 0 | 5.72 | 5.38 | 6.00 | 5.34 | 5.72 |
 | smallest step | 0.56 | 0.52 | 0.60 | 0.51 | |
 
@@ -97,28 +99,35 @@ run by the model testbench, and the model's cascade at the same corner):
 
 | corner | HD3, extracted (dBc) | HD3, model (dBc) | model less extracted (dB) |
 |---|---|---|---|
-| tt | -67.0 | -67.7 | -0.7 |
-| slow | -69.0 | -69.5 | -0.5 |
-| fast | -63.9 | -64.7 | -0.8 |
-| cold_high | -66.5 | -67.3 | -0.8 |
+| tt | -69.4 | -70.4 | -1.0 |
+| slow | -71.8 | -72.4 | -0.6 |
+| fast | -66.0 | -67.0 | -1.1 |
+| cold_high | -69.5 | -70.6 | -1.1 |
 
-The limit is -60 dBc at every corner, and the stretch target of -70 dBc at tt is missed by 3.0 dB. The
-model agrees with the transistors to within 0.8 dB, inside the 3 dB that the specification allows at tt.
+The limit is -60 dBc at every corner, and the stretch target of -70 dBc at tt is missed by 0.6 dB. The
+model reads lower than the transistors at every corner, by 1.1 dB at most, which is inside the 3 dB that the
+specification allows at tt.
+
+The output stack now leaves 1.98 mA of each side's current in the cascode instead of 1.67 mA. Against the
+previous `make datasheet` (commit 32895d5, -67.0 dBc at tt and -63.9 dBc at fast, extracted), this lowered
+HD3 by 2.4 dB at tt and 2.1 dB at fast. The notes "Output stack, attempt 3: the cascode current that the Vcb
+limit allows" describe the change, and their section "What holds the stretch row" explains why the last
+0.6 dB is still open.
 
 HD3 against the output level at tt comes from the hd_levels testbench (run D2), which runs one transient per
 level, and from the model of run D1 at the measured level:
 
 | output level, extracted (mVpp) | HD3, extracted (dBc) | HD3, model (dBc) |
 |---|---|---|
-| 100.0 | -91.2 | -91.8 |
-| 200.0 | -79.1 | -79.8 |
-| 399.8 | -67.0 | -67.7 |
-| 599.1 | -59.7 | -60.7 |
-| 797.7 | -54.4 | -55.7 |
+| 100.0 | -93.7 | -94.5 |
+| 200.0 | -81.6 | -82.4 |
+| 399.8 | -69.4 | -70.4 |
+| 599.1 | -62.3 | -63.4 |
+| 797.6 | -57.4 | -58.4 |
 
 The model holds one cubic term per stage, fitted at 400 mVpp, so its HD3 rises by 40 dB a decade of level.
-The transistor chain follows it to within 0.7 dB up to 400 mVpp and rises faster above, where the model
-reads 1.0 dB low at 600 mVpp and 1.3 dB low at 800 mVpp.
+The transistor chain lies 0.8 to 1.1 dB above the model at every level, so it rises at nearly the same
+rate up to 800 mVpp.
 
 ![HD3 against output level](hd3_level.png)
 
@@ -130,14 +139,14 @@ over its stages at tt (run D1).
 
 | code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
 |---|---|---|---|---|---|
-| 0 | 9.42 | 9.14 | 9.83 | 8.81 | 9.47 |
-| 1 | 9.09 | 8.84 | 9.47 | 8.53 | 9.13 |
+| 0 | 9.41 | 9.13 | 9.82 | 8.81 | 9.46 |
+| 1 | 9.09 | 8.84 | 9.46 | 8.53 | 9.13 |
 | 2 | 8.86 | 8.63 | 9.22 | 8.33 | 8.90 |
-| 3 | 8.69 | 8.48 | 9.04 | 8.18 | 8.73 |
-| 4 | 8.56 | 8.35 | 8.92 | 8.06 | 8.60 |
+| 3 | 8.69 | 8.47 | 9.04 | 8.18 | 8.73 |
+| 4 | 8.56 | 8.35 | 8.91 | 8.06 | 8.60 |
 | 5 | 8.47 | 8.26 | 8.82 | 7.97 | 8.50 |
-| 6 | 8.40 | 8.19 | 8.75 | 7.90 | 8.43 |
-| 7 | 8.36 | 8.14 | 8.71 | 7.85 | 8.39 |
+| 6 | 8.40 | 8.18 | 8.75 | 7.90 | 8.43 |
+| 7 | 8.35 | 8.14 | 8.71 | 7.85 | 8.39 |
 
 The limit is 12 dB at every code. The noise figure is highest at code 0, where the vga gives least gain
 and the stages behind it count most.
@@ -152,10 +161,10 @@ the smallest delay across 1.5 to 1.7 GHz at the top code.
 
 | corner | at 1.6 GHz, top code, extracted (ps) | largest over the codes, extracted (ps) | ripple, extracted (ps) | at 1.6 GHz, model (ps) | ripple, model (ps) |
 |---|---|---|---|---|---|
-| tt | 59.3 | 59.3 | 0.48 | 56.9 | 0.24 |
-| slow | 66.4 | 66.4 | 0.80 | 64.3 | 0.49 |
-| fast | 54.0 | 54.0 | 0.23 | 51.3 | 0.06 |
-| cold_high | 57.9 | 57.9 | 0.33 | 55.9 | 0.13 |
+| tt | 58.2 | 58.2 | 0.47 | 55.9 | 0.23 |
+| slow | 65.4 | 65.4 | 0.78 | 63.3 | 0.47 |
+| fast | 52.8 | 52.8 | 0.23 | 50.1 | 0.06 |
+| cold_high | 57.0 | 57.0 | 0.32 | 55.0 | 0.13 |
 
 The limit is 120 ps at every code. The top code has the most delay at every corner. The model reads 2.0 to
 2.7 ps low, which is of the size that the lumped core capacitance of its fitting deck could explain (not
@@ -170,8 +179,8 @@ testbench, run D1):
 
 | corner | power, extracted (mW) |
 |---|---|
-| tt | 69.2 |
-| slow | 63.5 |
+| tt | 69.1 |
+| slow | 63.4 |
 | fast | 74.7 |
 | cold_high | 73.4 |
 
@@ -205,14 +214,18 @@ tones on a 20 MHz grid across 1.5 to 1.7 GHz. At every corner the worst pair is 
 
 | corner | gain (dB) | HD3 at 400 mVpp (dBc) | IM3, worst in band (dBc) | NF, worst code (dB) | group delay at 1.6 GHz (ps) | group-delay ripple (ps) |
 |---|---|---|---|---|---|---|
-| tt | 23.41 | -67.7 | -70.7 | 9.47 | 56.9 | 0.24 |
-| slow | 24.19 | -69.5 | -72.4 | 9.20 | 64.3 | 0.49 |
-| fast | 22.32 | -64.7 | -67.6 | 9.86 | 51.3 | 0.06 |
-| cold_high | 23.13 | -67.3 | -70.1 | 8.85 | 55.9 | 0.13 |
+| tt | 23.40 | -70.4 | -73.4 | 9.46 | 55.9 | 0.23 |
+| slow | 24.17 | -72.4 | -75.3 | 9.19 | 63.3 | 0.47 |
+| fast | 22.31 | -67.0 | -69.9 | 9.86 | 50.1 | 0.06 |
+| cold_high | 23.11 | -70.6 | -73.4 | 8.85 | 55.0 | 0.13 |
 
-The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. The model's
-share of HD3 by stage shows where the distortion comes from. At tt the gm stage gives -71.2 dBc, the vga
--71.4 dBc, ef_out -74.2 dBc, gain_fixed -83.8 dBc and ef_in -114.4 dBc, and the shares add as phasors.
+The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. The
+testbench fits each cubic again at twice the amplitude and checks that it keeps the sign of the first fit,
+and all four checked stages passed at every corner (notes "model: the sign check of ef_out", section Fix).
+The model's share of HD3 by stage shows where the distortion comes from. At tt the gm stage gives
+-71.1 dBc, ef_out -75.2 dBc, the vga -75.7 dBc, gain_fixed -83.6 dBc and ef_in -114.3 dBc, and the shares
+add as phasors. The vga's share was -71.4 dBc in the previous `make datasheet`, so with the redesigned
+output stack the gm stage sets most of the chain's HD3.
 
 ## Not covered yet
 
