@@ -93,7 +93,9 @@ def fit_stages(folder):
     transients = post.plots_named(folder / "model_tran.raw", "Transient", 2)
     devices = noise.listed_devices(folder / "model_devices.txt")
     tones, high_tones = ([post.tone_amplitudes(plot, signal) for signal in ports(plot)] for plot in transients)
-    check_levels(tones[-1][0], high_tones[-1][0])
+    level_ratio = abs(high_tones[-1][0] / tones[-1][0])
+    if not check_levels(tones[-1][0], high_tones[-1][0]):
+        high_tones = None
 
     chains, shares = [], []
     for code, (sweep, noise_plot) in enumerate(zip(sweeps, noises)):
@@ -118,15 +120,18 @@ def fit_stages(folder):
     for stages in chains[:TOP]:
         for stage, top in zip(stages, chains[TOP]):
             stage.cubic = top.cubic
-    return chains, shares, high_tones
+    return chains, shares, high_tones, level_ratio
 
 
 def check_levels(output, high_output):
-    """The two transients' output fundamentals must be 400 mVpp and twice that, within 2 %."""
+    """The fitting run must give 400 mVpp within 2 %; True when the second run gives twice that within 2 %.
+
+    A chain that compresses at twice the level (a faulty cell) is a result, not a failed run, so a second
+    run off its level only leaves the sign check out, and the testbench prints that it did.
+    """
     if abs(abs(output) / OUTPUT_PEAK - 1) > 0.02:
         raise MeasurementError(f"the fitting run's output is {2e3 * abs(output):.1f} mVpp, not 400 mVpp")
-    if abs(abs(high_output / output) / 2 - 1) > 0.02:
-        raise MeasurementError(f"the second run's output is {2e3 * abs(high_output):.1f} mVpp, not twice the first")
+    return bool(abs(abs(high_output / output) / 2 - 1) <= 0.02)
 
 
 def sign_checks(stages, high_tones):
@@ -215,9 +220,11 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        chains, shares, high_tones = fit_stages(simulate("model.sp", run / "fit", header, netlist))
+        chains, shares, high_tones, level_ratio = fit_stages(simulate("model.sp", run / "fit", header, netlist))
         figures = model_figures(chains)
-        figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = sign_checks(chains[TOP], high_tones)
+        # no sign check when the second run missed twice the level: 0 checked, and its level printed
+        figures["second_run_level_ratio"] = level_ratio
+        figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = (0, 0) if high_tones is None else sign_checks(chains[TOP], high_tones)
         chain, codes = transistor_figures(run, header, netlist)
     except (SimulationError, MeasurementError, ModelError, rawfile.RawFileError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

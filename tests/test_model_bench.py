@@ -71,14 +71,15 @@ def test_sign_check_without_a_third_harmonic_fails():
         bench.sign_checks(stages, [np.array([0.0, 0, 0]), np.array([0.2, 0, 1e-4])])
 
 
-@pytest.mark.parametrize("output, high_output, wanted", [(0.2, 0.4, None), (0.199 * np.exp(1j), 0.398, None),
-                                                         (0.1, 0.2, "not 400 mVpp"), (0.2, 0.2, "not twice"), (0.2, 0.8, "not twice")])
-def test_levels_of_the_two_transients(output, high_output, wanted):
-    if wanted is None:
-        bench.check_levels(output, high_output)
-    else:
-        with pytest.raises(MeasurementError, match=wanted):
-            bench.check_levels(output, high_output)
+@pytest.mark.parametrize("output, high_output, twice", [(0.2, 0.4, True), (0.199 * np.exp(1j), 0.398, True),
+                                                        (0.2, 0.2, False), (0.2, 0.8, False), (0.2, 0.387, False)])
+def test_second_transient_at_twice_the_level(output, high_output, twice):
+    assert bench.check_levels(output, high_output) is twice
+
+
+def test_fitting_transient_off_its_level_fails():
+    with pytest.raises(MeasurementError, match="not 400 mVpp"):
+        bench.check_levels(0.1, 0.2)
 
 
 # ngspice logs
