@@ -22,33 +22,34 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 
 The core (gm and gain_fixed with their mirrors) is drawn, and every chain testbench simulates its extracted
 layout (capacitance only) inside the schematic chain. The other blocks are schematics with estimated wire
-loads. The chain figures below come from the CI run (`make test`) on a fresh clone of commit 6f289c5,
-where signoff/emblin.toml gave SIGNOFF PASS, at tt (2.5 V, 27 C) and at the worst of the four locked
-corners. Every row had the same value in `signoff run signoff/emblin.toml -j 6` on commit e151583 (run
-build/runs/main/full), the circuits being unchanged since. The limits are the specification's.
+loads. The chain figures below come from `signoff sim signoff/emblin.toml ac codes hd noise power vce
+stability function startup --corner tt,slow,fast,cold_high --samples 0 -j 2` and from the 20 seeds at tt of
+`signoff sim signoff/emblin.toml hd --corner tt --samples 20` on commit c5e5a2e (runs build/runs/locked and
+build/runs/tt20, doc/records.md). The circuits are unchanged since. The limits are the specification's.
 
 | figure | tt | worst corner | limit | netlist |
 |---|---|---|---|---|
-| differential gain at 1.6 GHz, top code | 23.51 dB | 24.32 dB slow, 22.39 dB fast | 20 to 26 dB | extracted core |
+| differential gain at 1.6 GHz, top code | 23.50 dB | 24.30 dB slow, 22.38 dB fast | 20 to 26 dB | extracted core |
 | gain span over the eight codes | 5.72 dB | 5.34 dB cold_high | at least 3 dB | extracted core |
 | smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0 dB, monotonic | extracted core |
-| HD3 at 400 mVpp out, top code | -67.0 dBc | -63.9 dBc fast | at most -60 dBc (-70 dBc stretch at tt) | extracted core |
-| HD2 over 20 mismatch seeds (tt) | -51.5 dBc worst, -61.5 dBc median | | at most -50 dBc | extracted core |
-| group delay at 1.6 GHz, worst code | 59.3 ps | 66.4 ps slow | at most 120 ps | extracted core |
-| noise figure, 200 ohm source at 290 K, worst code | 9.42 dB | 9.83 dB fast | at most 12 dB | extracted core |
-| supply power, top code | 69.2 mW | | at most 90 mW | extracted core |
-| largest npn13G2 Vce | 1.10 V | 1.15 V slow | at most 1.5 V | extracted core |
-| DM gain peaking, codes 0 and 7 | 0.22 dB | 0.29 dB slow | at most 1 dB | extracted core |
-| CM gain, input pins to output pins | -11.7 dB | -11.1 dB fast | at most 1 dB | extracted core |
-| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.88 / 1.18 ohm | 4.87 / 1.18 ohm slow | above 0 | extracted core, gm to gain_fixed on the schematic cells |
-| gain from a supply ramp, transient FFT | 23.46 dB, all 7 code steps rise | 22.32 dB fast | 20 to 26 dB, 7 steps | extracted core |
+| HD3 at 400 mVpp out, top code | -69.4 dBc | -66.0 dBc fast | at most -60 dBc (-70 dBc stretch at tt) | extracted core |
+| HD2 over 20 mismatch seeds (tt) | -52.6 dBc worst, -62.6 dBc median | | at most -50 dBc | extracted core |
+| group delay at 1.6 GHz, worst code | 58.2 ps | 65.4 ps slow | at most 120 ps | extracted core |
+| noise figure, 200 ohm source at 290 K, worst code | 9.41 dB | 9.82 dB fast | at most 12 dB | extracted core |
+| supply power, top code | 69.1 mW | | at most 90 mW | extracted core |
+| largest npn13G2 Vce | 1.20 V | 1.26 V slow | at most 1.5 V | extracted core |
+| DM gain peaking, codes 0 and 7 | 0.24 dB | 0.30 dB slow | at most 1 dB | extracted core |
+| CM gain, input pins to output pins | -11.7 dB | -11.0 dB fast | at most 1 dB | extracted core |
+| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.85 / 1.18 ohm | 4.85 / 1.18 ohm slow | above 0 | extracted core, gm to gain_fixed on the schematic cells |
+| gain from a supply ramp, transient FFT | 23.45 dB, all 7 code steps rise | 22.31 dB fast | 20 to 26 dB, 7 steps | extracted core |
 
-The gain keeps 1.68 dB to the 26 dB limit at slow and 2.39 dB to the 20 dB limit at fast. The plan asked
-for 2 dB at both ends; lowering the gain would raise the input level that 400 mVpp needs, and with it the
-HD3 of every stage, so the slow margin is left at 1.68 dB. The stretch target of -70 dBc HD3 at typical is
-missed by 3.0 dB. Over the same 20 seeds at fast and fast_low (`make vce-seeds`, doc/records.md), seed 15
-misses -50 dBc of HD2 by 0.5 and 1.1 dB. The locked row is judged at tt, where it is met, and the hot miss is
-open in signoff/pending.
+The output stack leaves 1.98 mA of the vga's 4 mA a side in the cascode, as much as the vga pair's and the
+cascode's base-collector voltage allows at -0.43 V (notes "Output stack, attempt 3"). That took HD3 from
+-67.0 to -69.4 dBc at tt and from -63.9 to -66.0 dBc at fast. The stretch target of -70 dBc at tt is missed
+by 0.6 dB after three recorded attempts, because the chain at tt is now held by gm's term inside the drawn
+core. Over the eight corners of `make crossings` the gain keeps at least 1.63 dB to either limit and HD3 is
+-65.2 dBc at worst (fast_low). HD2 over 100 seeds at fast has an rms of -60.3 dBc against the project's
+-62 dBc target, and every seed of every corner run meets -50 dBc; the open part is in signoff/pending.
 
 The core is also judged on its own by signoff/core.toml (`signoff run signoff/core.toml -j 2` on commit
 e151583, run build/runs/main/corefull, SIGNOFF PASS): DRC and LVS clean, and four rows from the core

@@ -45,6 +45,37 @@ fast and cold_high). The stability rows are met at all eight corners (DM peaking
 code steps at all four locked corners (22.31 to 24.26 dB), and the start-up testbench's largest Vce after
 90 % of VCC is 1.193 V (slow_high).
 
+### HD2 under mismatch
+
+The redesign added and removed no npn13G2 instance, so each seed draws the same npn areas before and after
+(the area replay reads the same vga pair-to-diode error, -4.67 %, for seed 15 in both sweeps), and the
+columns compare the same draws. The 100 seeds at fast come from `signoff sim signoff/emblin.toml hd --corner
+fast --samples 100 -j 3` on commits 5b6f863 (run build/runs/spread_before) and c5e5a2e (run
+build/runs/spread_after), read by `python -m measure.spread RUN --corner fast`. The 20 seeds at tt come from
+`signoff sim signoff/emblin.toml hd --corner tt --samples 20 -j 2` (run build/runs/tt20), those at slow,
+cold_high and fast_low from `make vce-seeds SEED_CORNERS=slow,cold_high,fast_low JOBS=3`, and the fast
+column of 20 seeds is seeds 1 to 20 of the 100-seed sweep, which are the draws of `make vce-seeds`. Every
+seed converged.
+
+| sweep | HD2 rms | HD2 worst (seed), median | largest Vce | smallest Vcb | smallest bleed Vsd | HD3 range |
+|---|---|---|---|---|---|---|
+| 100 seeds at fast, before | -59.08 dBc | -49.50 (15), -61.32 dBc | | | | |
+| 100 seeds at fast, after | -60.28 dBc | -50.90 (15), -63.25 dBc | | | | |
+| 20 seeds at tt | | -52.60 (15), -62.61 dBc | 1.315 V | -0.488 V | 0.849 V | -69.8 to -69.0 dBc |
+| 20 seeds at slow | | -53.85 (15), -64.12 dBc | 1.378 V | -0.492 V | 0.899 V | -72.2 to -70.8 dBc |
+| 20 seeds at cold_high | | -53.56 (15), -63.82 dBc | 1.345 V | -0.464 V | 0.897 V | -70.0 to -69.1 dBc |
+| 20 seeds at fast | | -50.90 (15), -60.75 dBc | 1.229 V | -0.471 V | 0.787 V | -66.9 to -66.0 dBc |
+| 20 seeds at fast_low | | -50.42 (15), -60.34 dBc | 1.210 V | -0.449 V | 0.785 V | -66.1 to -65.2 dBc |
+
+Every seed now meets -50 dBc at every corner run (seed 15 missed it by 0.5 and 1.1 dB at fast and fast_low
+before). The rms at fast misses the -62 dBc target by 1.7 dB, and the 20 seeds at tt keep 2.6 dB to the
+limit against the 3 dB asked for, so both stay open in signoff/pending. The per-block replay (notes "Chain:
+HD2 spread under mismatch, set by the vga's pair-to-diode areas") puts the worst seeds on the vga's static
+pair-to-diode term, which the cascode current does not touch. Under mismatch the smallest Vcb is deeper
+than before (-0.492 V at slow against -0.447 V), because the offset now lands on a cascode trough that the
+redesign took to -0.43 V at the nominal corners. No target covers Vcb under mismatch, and it is recorded
+here for the drawn output stack.
+
 ## The chain with the extracted core, before the output stack was redesigned
 
 Every run in this section is on the circuits of commit e151583, whose chain configuration simulates the
