@@ -4,7 +4,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
-CELLS := bias ef_in gm gain_fixed core dac vga cascode ef_out
+CELLS := bias ef_in gm gain_fixed core dac vga cascode output_stack ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BLOCKS := bias ef_in vga cascode ef_out
 BLOCK_NETLISTS := $(BLOCKS:%=build/blocks/%.spice)
