@@ -69,14 +69,14 @@ Unlocked figures of the vce and startup testbenches, at every corner, and the se
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench in the same CI run of commit 6f289c5, and every transistor figure beside them is the chain
-with the drawn core.
+its testbench in the CI run of commit 9f249b0, and every transistor figure beside them is the chain with the
+drawn core.
 
 | model figure | tt | worst corner | limit |
 |---|---|---|---|
-| the model's HD3 less the transistor chain's, magnitude | 0.74 dB | | at most 3 dB, at tt |
-| the model's chain HD3 at 400 mVpp out, top code | -67.7 dBc | -64.7 dBc fast | at most -60 dBc |
-| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -70.7 dBc | -67.6 dBc fast | at most -65 dBc (stretch) |
+| the model's HD3 less the transistor chain's, magnitude | 1.00 dB | | at most 3 dB, at tt |
+| the model's chain HD3 at 400 mVpp out, top code | -70.4 dBc | -67.0 dBc fast | at most -60 dBc |
+| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -73.4 dBc | -69.9 dBc fast | at most -65 dBc (stretch) |
 
 The datasheet (doc/datasheet.md) gives the gain and noise figure of every code, HD3 against output level,
 the group delay, the power and the area at the four corners, each marked model, schematic or extracted.
@@ -159,7 +159,9 @@ whose per-device noise is summed by block (measure/noise.py). The top code then 
 third harmonics of its input and output after its own H(3f) is divided out:
 c3 = 4 (Y3 / H(3f) - X3) / X1^3. A second transient at twice the amplitude fits each cubic again from its
 third harmonic and checks that it keeps the phase of the first (notes "model: the sign check of ef_out" says
-why the compression of the fundamental cannot serve as that check). The noise split takes a device's noise
+why the compression of the fundamental cannot serve as that check). When the second run's output is not
+twice the first within 2 % (a chain that compresses, as under the model fault), the check is left out and
+printed as 0 of 0 with the level ratio, and the model's figures still stand. The noise split takes a device's noise
 only under its whole name, from the deck's own listing of its devices. The testbench (benches/model.py) then runs the hd, codes and noise decks
 on the chain with the drawn core, and prints the model's figures beside the transistors'.
 
@@ -199,13 +201,13 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 | `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (benches/replay.py), with `RUN`, `CORNER` and `SEEDS` |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 6f289c5 with
-an empty HOME it took 21 min 26 s on this machine's 8 cores (107 CPU minutes): pytest, then `signoff run`
-on signoff/core.toml (SIGNOFF PASS, the layout fault caught) and on signoff/emblin.toml (SIGNOFF PASS, all
-17 rows met at every corner, the DAC and the model faults caught), then the open items. The model
-testbench takes about 4 CPU minutes a corner, and its fault reruns it at every corner. pytest has one
-listed miss, marked xfail: measure/noise.py takes a device whose name extends another's by an underscore
-(rb and rb_bias) for that device's noise generator, and the run then fails its sum check instead of passing.
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 9f249b0 with
+an empty HOME it took 33 min 36 s on this machine's 8 cores: pytest (180 cases), then `signoff run` on
+signoff/core.toml (SIGNOFF PASS, the layout fault caught) and on signoff/emblin.toml (SIGNOFF PASS, all 17
+rows met at every corner, the DAC and the model faults caught), then the open items. Two other simulation
+runs shared the machine during that run, and the chain's spec group took 1389 s against 539 s in the run
+of commit 6fcf2b7, so the time without them is shorter. The model testbench takes about 5 CPU minutes a
+corner (8.5 at cold_high), and its fault reruns it at every corner.
 
 ## Tools
 
