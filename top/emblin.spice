@@ -3,18 +3,15 @@
 xbias IREF vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout VCC GND bias
 xin INP INN vcm bufp bufn ib_efin VCC GND ef_in
 xcore bufp bufn corep coren ib_gm ib_gf VCC GND core
-* crossed so that OUTP is in phase with INP
-xvga corep coren loadn loadp G2 G1 G0 ib_vga VCC GND vga
-xcascode loadp loadn rloadp rloadn ib_cascode VCC GND cascode
+xstack corep coren rloadp rloadn G2 G1 G0 ib_vga ib_cascode VCC GND output_stack
 xout rloadp rloadn OUTP OUTN ib_efout VCC GND ef_out
 
-* estimated wire loads between blocks; the R_L node carries its own in ef_out
+* estimated wire loads between blocks; the R_L node carries its own in ef_out, and the wiring
+* between the vga and the cascode is inside the output stack
 xwire_bufp bufp GND cparasitic C=15f
 xwire_bufn bufn GND cparasitic C=15f
 xwire_corep corep GND cparasitic C=20f
 xwire_coren coren GND cparasitic C=20f
-xwire_loadp loadp GND cparasitic C=15f
-xwire_loadn loadn GND cparasitic C=15f
 xwire_outp OUTP GND cparasitic C=10f
 xwire_outn OUTN GND cparasitic C=10f
 .ends emblin
