@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 CELLS := bias ef_in gm gain_fixed core dac vga cascode output_stack ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BLOCKS := bias ef_in vga cascode ef_out
+BLOCKS := bias ef_in core vga cascode ef_out
 BLOCK_NETLISTS := $(BLOCKS:%=build/blocks/%.spice)
 BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
@@ -33,9 +33,9 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc
 	cd build/xschem && { $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< || true; }
 	@grep -q "^\*\*\.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $< is missing or incomplete"; exit 1; }
 
-# The core's own configuration lists the core alone, so the testbench includes the other blocks as
-# plain subcircuits. xschem comments out a netlist's own .subckt and .ends lines, which are restored here,
-# and its closing .end goes.
+# The configurations of the core and of the output stack each list their own cell alone, so their
+# testbenches include the other blocks as plain subcircuits. xschem comments out a netlist's own .subckt
+# and .ends lines, which are restored here, and its closing .end goes.
 build/blocks/%.spice: build/xschem/%.spice
 	@mkdir -p build/blocks
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@

@@ -23,6 +23,10 @@ def min_step_db(gains_db):
     return float(np.min(np.diff(_by_code(gains_db))))
 
 
+def largest_change_db(gains_db):
+    """Largest change between neighbouring codes, either way."""
+    return float(np.max(np.abs(np.diff(_by_code(gains_db)))))
+
 def largest(values):
     """The worst (largest) value over the codes, and the code that gives it."""
     values = _by_code(values)

@@ -200,6 +200,66 @@ def core(folder):
     return figures
 
 
+STACK_INPUTS = ("i(vprobe_inp)", "i(vprobe_inn)")
+STACK_OUTPUTS = ("i(vprobe_outp)", "i(vprobe_outn)")
+
+
+def stack_parts(plot):
+    """The chain split at the stack's probes: the front (source EMF to the stack's input current, in S), the
+    stack (output current over input current) and the back (OUTP - OUTN over the output current, in ohm)."""
+    current_in, current_out = differential(plot, *STACK_INPUTS), differential(plot, *STACK_OUTPUTS)
+    if not np.all(np.abs(current_in) > 0) or not np.all(np.abs(current_out) > 0):
+        raise MeasurementError(f"a probe current is zero in plot '{plot.name}'")
+    return current_in, current_out / current_in, differential(plot) / current_out
+
+
+def output_stack(folder):
+    # the eight codes: the stack's own gain and delay, and the front and back together
+    gains, delays, rest_gains, rest_delays = [], [], [], []
+    for plot in plots_named(folder / "stack_codes.raw", "AC", 8):
+        front, stack, back = stack_parts(plot)
+        gains.append(20 * np.log10(abs(at_frequency(plot.scale, stack))))
+        delays.append(group_delay(plot.scale, stack) * 1e12)
+        rest_gains.append(20 * np.log10(abs(at_frequency(plot.scale, front * back))))
+        rest_delays.append(group_delay(plot.scale, front * back) * 1e12)
+    worst_delay, worst_code = picks.largest(delays)
+    figures = {"min_step_db": picks.min_step_db(gains), "span_db": picks.span_db(gains), "delay_ps": worst_delay,
+               "delay_worst_code": worst_code, "rest_step_db": picks.largest_change_db(rest_gains),
+               "rest_delay_max_ps": picks.largest(rest_delays)[0],
+               "chain_min_step_db": picks.min_step_db(np.add(gains, rest_gains)),
+               "chain_delay_max_ps": picks.largest(np.add(delays, rest_delays))[0]}
+    figures |= {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+    figures |= {f"delay_code{code}_ps": delay for code, delay in enumerate(delays)}
+
+    # top code: the sweep, then the tone and its harmonics
+    sweep, tone = plots_named(folder / "stack_ac.raw", "AC", 2)
+    figures["bandwidth_ghz"] = bandwidth(sweep.scale, stack_parts(sweep)[1]) / 1e9
+    if len(tone.scale) != 3 or not np.allclose(np.real(tone.scale), TONE * np.arange(1, 4)):
+        raise MeasurementError("the tone plot is not at 1.6, 3.2 and 4.8 GHz")
+    front, stack, back = stack_parts(tone)
+    figures |= {"gain_db": 20 * np.log10(abs(stack[0])), "front_gain_dbms": 20 * np.log10(abs(front[0]) * 1e3),
+                "back_gain_dbkohm": 20 * np.log10(abs(back[0]) / 1e3), "chain_gain_db": 20 * np.log10(abs(differential(tone)[0])),
+                "carry_db": 20 * np.log10(abs(back[2] / back[0]))}
+
+    plot = rawfile.read_plot(folder / "stack_tran.raw", "Transient")
+    input_tones = tone_amplitudes(plot, differential(plot, *STACK_INPUTS))
+    output_tones = tone_amplitudes(plot, differential(plot, *STACK_OUTPUTS))
+    chain_tones = tone_amplitudes(plot, differential(plot))
+    level = abs(chain_tones[0])
+    if abs(level / OUTPUT_PEAK - 1) > 0.02:
+        raise MeasurementError(f"output fundamental {2 * level * 1e3:.1f} mVpp is not within 2 % of 400 mVpp")
+
+    # third harmonics made inside the stack and inside the back, with what each is handed taken out
+    own_third = output_tones[2] - input_tones[2] * stack[2]
+    back_third = chain_tones[2] - output_tones[2] * back[2]
+    figures |= {"hd3_dbc": harmonics.distortion_dbc(output_tones, 3),
+                "own_hd3_dbc": 20 * np.log10(max(abs(own_third), 1e-30) / abs(output_tones[0])),
+                "front_hd3_dbc": harmonics.distortion_dbc(input_tones, 3),
+                "back_hd3_dbc": 20 * np.log10(max(abs(back_third), 1e-30) / level),
+                "chain_hd3_dbc": harmonics.distortion_dbc(chain_tones, 3),
+                "current_ma": abs(output_tones[0]) * 1e3, "output_mvpp": 2 * level * 1e3}
+    return figures
+
 def vce(folder):
     terminals = _terminals(folder)
     plots = plots_named(folder / "vce_op.raw", "Operating", 8) + [rawfile.read_plot(folder / "vce_tran.raw", "Transient")]
@@ -333,7 +393,7 @@ def hd_levels(folder):
 
 
 BENCHES = {"codes": codes, "noise": noise, "hd": hd, "core": core, "vce": vce, "function": function, "stability": stability,
-           "startup": startup, "hd_levels": hd_levels}
+           "startup": startup, "hd_levels": hd_levels, "output_stack": output_stack}
 
 
 def main(argv):

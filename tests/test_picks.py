@@ -22,6 +22,17 @@ def test_span_and_steps_keep_their_sign():
     assert picks.min_step_db(dip[::-1]) == pytest.approx(-1.8)
 
 
+def test_largest_change_either_way_in_both_orders():
+    flat = [3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0]
+    assert picks.largest_change_db(flat) == 0
+    rise_early = [3.0, 3.4, 3.4, 3.5, 3.5, 3.5, 3.5, 3.5]
+    assert picks.largest_change_db(rise_early) == pytest.approx(0.4)
+    assert picks.largest_change_db(rise_early[::-1]) == pytest.approx(0.4)
+    fall_late = [3.0, 3.1, 3.1, 3.1, 3.1, 3.1, 3.1, 2.5]
+    assert picks.largest_change_db(fall_late) == pytest.approx(0.6)
+    assert picks.largest_change_db(fall_late[::-1]) == pytest.approx(0.6)
+
+
 def test_steps_up_counts_rises_only():
     assert picks.steps_up([1, 2, 3, 4, 5, 6, 7, 8]) == 7
     assert picks.steps_up([1, 2, 4, 3, 5, 6, 7, 8]) == 6
@@ -35,3 +46,5 @@ def test_wrong_count_or_missing_value_fails():
         picks.span_db([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, float("nan")])
     with pytest.raises(MeasurementError):
         picks.steps_up([1.0])
+    with pytest.raises(MeasurementError):
+        picks.largest_change_db([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
