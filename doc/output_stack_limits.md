@@ -17,8 +17,8 @@ node. Its figures are taken from the transfer i_out / i_in:
 | `hd3_dbc` | dBc | transient FFT of i_out at the source level that gives 400 mVpp at OUTP/OUTN, set from a one-point AC run as in the hd testbench (T/256 step, 16 cycles, reltol 1e-5, gear) |
 
 For this record it also prints the parts of the chain in front of and behind the stack, and the chain's own
-gain, steps, delay and HD3 from the same run (below). Every limit here was derived before any layout of the
-output stack existed, from schematic runs only.
+gain, steps, delay and HD3 from the same run (below). Every limit here was derived before any extracted
+figure of the output stack existed, from schematic runs only.
 
 ## Splitting the chain
 
