@@ -27,6 +27,7 @@ def largest_change_db(gains_db):
     """Largest change between neighbouring codes, either way."""
     return float(np.max(np.abs(np.diff(_by_code(gains_db)))))
 
+
 def largest(values):
     """The worst (largest) value over the codes, and the code that gives it."""
     values = _by_code(values)

@@ -260,6 +260,7 @@ def output_stack(folder):
                 "current_ma": abs(output_tones[0]) * 1e3, "output_mvpp": 2 * level * 1e3}
     return figures
 
+
 def vce(folder):
     terminals = _terminals(folder)
     plots = plots_named(folder / "vce_op.raw", "Operating", 8) + [rawfile.read_plot(folder / "vce_tran.raw", "Transient")]
