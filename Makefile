@@ -53,22 +53,23 @@ pytest: setup
 signoff: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# The core layout. Magic's exit code says nothing about errors in the script, so the GDS is
+# The drawn cells. Magic's exit code says nothing about errors in the script, so the GDS is
 # removed first and must exist afterwards.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := core output_stack
 
-layout: build/layout/core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	  test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout-png: build/layout/core.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
+layout-png: $(LAYOUTS:%=build/layout/%.gds)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/layout_png.py $(LAYOUTS)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -74,22 +74,3 @@ C {lab_pin.sym} 100 450 0 0 {name=l37 sig_type=std_logic lab=G0}
 C {lab_pin.sym} 100 490 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 200 310 0 0 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 200 590 0 0 {name=l40 sig_type=std_logic lab=GND}
-T {estimated wire loads} 700 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=CWOUTP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 370 0 1 {name=l41 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 700 430 0 1 {name=l42 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 830 400 0 0 {name=CWOUTN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 830 370 0 1 {name=l43 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 830 430 0 1 {name=l44 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=CWINP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 370 0 1 {name=l45 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 960 430 0 1 {name=l46 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1090 400 0 0 {name=CWINN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1090 370 0 1 {name=l47 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1090 430 0 1 {name=l48 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1220 400 0 0 {name=CWTAIL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l49 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1220 430 0 1 {name=l50 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1350 400 0 0 {name=CWDUMP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 1 {name=l51 sig_type=std_logic lab=DUMP}
-C {lab_pin.sym} 1350 430 0 1 {name=l52 sig_type=std_logic lab=GND}

@@ -1,4 +1,5 @@
-"""Generates doc/core_layout.png from build/layout/core.gds with the kit's layer colours."""
+"""Generates doc/core_layout.png and doc/output_stack_layout.png from build/layout/CELL.gds with the
+kit's layer colours, one picture for each cell named on the command line."""
 import os
 import sys
 
@@ -6,7 +7,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, size=800):
+def picture(cell, size=800):
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
     layers = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -21,4 +24,5 @@ def main(gds, png, size=800):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    for name in sys.argv[1:] or ["core", "output_stack"]:
+        picture(name)
