@@ -140,6 +140,59 @@ figures before and after the signal buses were thinned out.
 
 ![core layout](doc/core_layout.png)
 
+## Output stack layout
+
+The output stack (the vga with its DAC and the cascode with its bleed) is the second drawn cell,
+layout/output_stack.tcl, in the manner of the core. The two vga pair rows face each other across the
+cascode emitter channel, each with 24 pair devices, half of the dump quad and a dummy at each end. The
+diode rows (24 devices and a dummy at each end) sit outside them, beyond the base and emitter channels
+that carry INP, INN, DUMP and TAIL. The VCC rails close the vga above and below. The DAC lies under the
+lower rail as one row of 15 columns, each unit column holding its TAIL and DUMP switches over its 80/2
+source in two halves of four fingers. The cascode bias mirror sits over the upper rail, and both
+capacitors lie over the DAC, CCASCODE as two 70 x 35 um halves.
+
+Matching follows the same rules as the core. The pair and diode rows are ABBA orders that mirror about
+the centre, the same in both rows of a kind. The dump quad takes the middle four positions of both pair
+rows, with the INP and INN devices of each output sharing one centroid, and is symmetric about the
+centre line with P and N exchanged. The DAC units are placed symmetrically about the middle column,
+which holds bit 0, so the 1, 2 and 4 units of the bits and the six fixed units share one centroid. The
+bleed row between the LOAD buses interleaves 10 units of each side (two 1.11/0.25 um fingers, each unit
+in its own n-well tied to its source) in ABBA order with the reference in the middle and a dummy at each
+end. The cascodes sit at the left end beside the pair rows, P above and N below. Every dummy has all its
+terminals on one net (GND for the HBTs and the NMOS, bleed_gate for the bleed dummies), so LVS drops it.
+
+LOADP runs on metal4 along the lower edge of the upper pair row and LOADN along the upper edge of the
+lower one. A collector in the near row drops straight onto its bus, one in the far row crosses the bleed
+row on metal3, and at every position one row is near and the other far, so both sides have the same 14
+short and 14 long connections. INP, INN, TAIL and DUMP leave the base channels on metal5 straps at the
+centre, which cross both LOAD buses alike.
+
+Branch currents stay within the densities of the SG13G2 Process Specification (section Maximum Current
+Densities): the DAC's TAIL bus is 2.4 um of metal4 for at most 4.3 mA on each side of its straps, the
+TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, the DAC's GND buses 2 um
+of metal3 for 4 mA each, the bleed source lines 1.2 um of metal2 for 2.02 mA, and the LOAD buses 1 um of
+metal4, widened to 1.4 um where the cascodes' 2 mA enter.
+
+The figures come from commit e9d43e7, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
+(area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
+
+| figure | value |
+|---|---|
+| DRC (KLayout, the kit's deck) | no errors |
+| LVS (Magic and netgen) | match |
+| size | 245.8 x 107.9 um, 26524 um2 |
+| wiring capacitance, all nets | 1618 fF |
+| LOADP, LOADN | 58.7 / 58.4 fF, of which 23.8 / 23.1 fF to GND and 6.0 fF between them (schematic estimate 25 fF a side) |
+| INP, INN | 100.3 / 99.8 fF, of which 28.0 fF between them |
+| OUTP, OUTN | 2.8 fF each |
+| TAIL | 194.1 fF, of which 29.0 fF to DUMP |
+| DUMP | 116.2 fF |
+
+The notes "output stack layout: wiring capacitance of the cascode emitter node" give the drafts before
+the LOAD buses were thinned out.
+
+![output stack layout](doc/output_stack_layout.png)
+
 ## Behavioural model
 
 The model in model/ describes each of the five stages (ef_in, gm, gain_fixed, vga, and the cascode with
@@ -178,6 +231,7 @@ against the row that must catch it. Each patch begins by saying that it is a del
 | dac_weights_swapped | signoff/emblin.toml | the gain pins G1 and G2 exchanged at the inputs of the DAC bit inverters, so bit 1 steers four units and bit 2 two | gain_monotonic |
 | gain_fixed_ballast_length | signoff/emblin.toml | the gain_fixed pair's ballast drawn at 18.5 um instead of 1.85 um, so the diodes no longer cancel the pair's exponential | hd3_model, the model's HD3 |
 | pair_collector_swapped | signoff/core.toml | one gain_fixed pair collector strapped to the other output in the layout | lvs |
+| dac_unit_unstrapped | signoff/output_stack.toml | the lower source half of one bit-2 DAC unit left off the unit's node in the layout | lvs |
 
 The ballast slip is in a cell that the chain testbenches simulate only as the drawn core, so the model's
 fit deck, which has the schematic gain_fixed, is what sees it. The model testbench on patched copies of
@@ -191,8 +245,8 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 |---|---|
 | `make` | sets up the Python environment (build/venv), netlists the schematics into build/xschem and characterises the chain at typical with `signoff sim`, printing every figure of every testbench |
 | `make test` | runs the measurement code's pytest cases, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make layout` | draws the core with Magic (layout/core.tcl) into build/layout/core.gds and adds the EXTBlock layer over its rppd resistors (layout/extblock.py) |
-| `make layout-png` | renders doc/core_layout.png from that GDS with KLayout (layout/core_png.py) |
+| `make layout` | draws the core and the output stack with Magic (layout/core.tcl, layout/output_stack.tcl) into build/layout/core.gds and build/layout/output_stack.gds and adds the EXTBlock layer over their rppd resistors (layout/extblock.py) |
+| `make layout-png` | renders doc/core_layout.png and doc/output_stack_layout.png from those files with KLayout (layout/layout_png.py) |
 | `make crossings` | runs the shortest testbenches at the corners that the specification's ranges allow beyond the locked four (benches/crossings.toml) |
 | `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
 | `make hd2-spread` | runs the hd testbench with 100 mismatch seeds at fast and prints the rms, median and worst of their HD2 (measure/spread.py) |
