@@ -60,11 +60,10 @@ proc tag {net layer x1 y1 x2 y2} {
 }
 
 # Horizontal metal3 buses, listed top down as {net width}, 0.4 um apart, with {gap height} for
-# more space. Each bus is drawn at the end from its first tap to its last. In a `through`
-# channel every stub crosses all of the buses; in the others a stub stops at its own bus.
-proc channel {name top buses {ends stop}} {
-    global bus span lanes cross
-    set cross($name) [expr {$ends eq "through"}]
+# more space. Each bus is drawn at the end from its first tap to its last, and a stub stops at
+# its own bus.
+proc channel {name top buses} {
+    global bus span lanes
     set y $top
     foreach item $buses {
         lassign $item net width
@@ -91,10 +90,10 @@ proc reach {name net x1 x2} {
 }
 
 proc stubend {name net y} {
-    global bus span cross
+    global bus span
     lassign $span($name) b1 b2
     set above [expr {$y > $b2}]
-    if {!$cross($name)} { lassign $bus($name,$net) b1 b2 }
+    lassign $bus($name,$net) b1 b2
     return [expr {$above ? $b1 : $b2}]
 }
 
@@ -199,8 +198,8 @@ set y2 -7.0
 set yd1 17.5
 set yd2 -17.5
 
-# cascode emitter channel: LOADP under the upper pair row, LOADN over the lower one, and the
-# bleed row between them
+# cascode emitter channel: LOADP along the lower edge of the upper pair row, LOADN along the
+# upper edge of the lower one, and the bleed row between them
 set loadp {4.6 5.6}
 set loadn {-5.6 -4.6}
 set reachp {}
@@ -294,7 +293,7 @@ foreach c {c1 c2} {
 
 # bleed row
 
-# 2.2/0.25 PMOS units on the pitch of the pair rows, each in its own n-well tied to its
+# PMOS units of two 1.11/0.25 um fingers, each in its own n-well tied to its
 # source: 10 units per side in ABBA order, the reference in the middle and a dummy at each
 # end, all on the pitch of the HBTs but half a pitch over, clear of the metal3 collectors.
 set bhalf {P N N P P N N P P N}
@@ -473,7 +472,7 @@ proc ux {u} { global unitpitch; return [expr {($u - 7) * $unitpitch}] }
 set units [list D F B2 B1 F B2 F B0 F B2 F B1 B2 F D]
 
 set tailbus {-27.0 -24.6}
-set dumpbus {-28.6 -27.4}
+set dumpbus {-30.2 -29.0}
 set ys -40.0
 set ya -53.0
 set yb -63.75
