@@ -173,7 +173,7 @@ TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, th
 of metal3 for 4 mA each, the bleed source lines 1.2 um of metal2 for 2.02 mA, and the LOAD buses 1 um of
 metal4, widened to 1.4 um where the cascodes' 2 mA enter.
 
-The figures come from commit e9d43e7, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
+The figures come from commit 9fb4e51, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
 (area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
 
 | figure | value |
@@ -181,12 +181,12 @@ The figures come from commit e9d43e7, by `signoff run signoff/output_stack.toml 
 | DRC (KLayout, the kit's deck) | no errors |
 | LVS (Magic and netgen) | match |
 | size | 245.8 x 107.9 um, 26524 um2 |
-| wiring capacitance, all nets | 1618 fF |
+| wiring capacitance, all nets | 1607 fF |
 | LOADP, LOADN | 58.7 / 58.4 fF, of which 23.8 / 23.1 fF to GND and 6.0 fF between them (schematic estimate 25 fF a side) |
 | INP, INN | 100.3 / 99.8 fF, of which 28.0 fF between them |
 | OUTP, OUTN | 2.8 fF each |
-| TAIL | 194.1 fF, of which 29.0 fF to DUMP |
-| DUMP | 116.2 fF |
+| TAIL | 182.6 fF, of which 16.4 fF to DUMP |
+| DUMP | 104.6 fF |
 
 The notes "output stack layout: wiring capacitance of the cascode emitter node" give the drafts before
 the LOAD buses were thinned out.
