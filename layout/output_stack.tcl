@@ -170,6 +170,7 @@ proc diode {x y dir} {
 }
 
 set bleed [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.11 l 0.25 nf 2 viagate 0 viasrc 0 viadrn 0]
+set bleedref [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.1 l 0.25 nf 2 viagate 0 viasrc 0 viadrn 0]
 foreach {key w l} {source 8 4.401  sourceref 1 5.56  level 1 3.58  cascode 2 5.324} {
     set res($key) [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
     set resl($key) $l
@@ -309,9 +310,10 @@ set track_drain {-1.9 -1.3}
 set source_p {2.2 3.4}
 set source_n {-3.4 -2.2}
 
+# The reference's fingers are 1.1 um against the bleed's 1.11 um, for the schematic's ratio of 10.1.
 proc island {name x kind} {
-    global bleed loadp loadn
-    place $bleed $name $x 0
+    global bleed bleedref loadp loadn
+    place [expr {$kind eq "R" ? $bleedref : $bleed}] $name $x 0
     rect nwell [expr {$x - 1.85}] -0.865 [expr {$x + 1.85}] 0.865
     foreach s {-1 1} {
         set xt [expr {$x + $s * 1.4}]
