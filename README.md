@@ -173,7 +173,7 @@ TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, th
 of metal3 for 4 mA each, the bleed source lines 1.2 um of metal2 for 2.02 mA, and the LOAD buses 1 um of
 metal4, widened to 1.4 um where the cascodes' 2 mA enter.
 
-The figures come from commit 9fb4e51, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
+The figures come from commit dfa6655, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
 (area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
 
 | figure | value |

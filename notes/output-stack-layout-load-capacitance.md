@@ -28,7 +28,7 @@ own, the sources go sideways on metal1 to their taps).
 | first | 68.9 / 68.5 | 21.9 | 13.4 | 11.4 | 7.5 |
 | narrow collector metal2, buses moved | 62.4 / 62.1 | 23.4 | 10.0 | 10.0 | 6.0 |
 | collector on metal1, bleed strips without metal2 | 57.7 / 57.5 | 24.1 | 7.7 | 7.9 | 5.9 |
-| whole cell, commit 9fb4e51 | 58.7 / 58.4 | 23.8 | 7.7 | 8.6 | 6.0 |
+| whole cell, commit dfa6655 | 58.7 / 58.4 | 23.8 | 7.7 | 8.6 | 6.0 |
 
 The drafts were extracted with `signoff extract` against a schematic of the same devices; the last row
 is `signoff run signoff/output_stack.toml --only drc,lvs,pex`.
