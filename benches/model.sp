@@ -8,8 +8,11 @@ vcc vcc 0 dc {vdd}
 .include include/reference.inc
 .include include/quantiser.inc
 
-* The drawn core has no break between gm and gain_fixed, so they are the schematic cells here, with the
-* drawn core's extracted capacitance on the nets between them and on its outputs (63 and 36 fF a side).
+* The drawn core has no break between gm and gain_fixed, nor the drawn output stack between the vga and
+* the cascode, so they are the schematic cells here, with the drawn cells' extracted wiring capacitance on
+* the nets they fit across: 63 and 36 fF a side between gm and gain_fixed and on the core's outputs, and
+* 100, 58.5 and 2.8 fF a side on the stack's inputs, cascode emitter nodes and outputs. The stack's TAIL
+* and DUMP wiring (183 and 105 fF) is inside the vga cell and left out here.
 * Each probe sits on the input side of its block's wire load, so a stage's response includes the load
 * on its own output.
 xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout vcc 0 bias
@@ -28,7 +31,7 @@ xcascode casc_p casc_n rload_p rload_n ib_cascode vcc 0 cascode
 xout rload_p rload_n outp outn ib_efout vcc 0 ef_out
 xload outp outn vcc 0 quantiser
 
-* wire loads as in the top level, and the drawn core's
+* wire loads as in the top level, and the drawn cells'
 xwire_bufp buf_p 0 cparasitic C=15f
 xwire_bufn buf_n 0 cparasitic C=15f
 xwire_gmoutp gmout_p 0 cparasitic C=63f
@@ -37,8 +40,12 @@ xwire_coreoutp core_p 0 cparasitic C=36f
 xwire_coreoutn core_n 0 cparasitic C=36f
 xwire_corep core_p 0 cparasitic C=20f
 xwire_coren core_n 0 cparasitic C=20f
-xwire_loadp load_p 0 cparasitic C=15f
-xwire_loadn load_n 0 cparasitic C=15f
+xwire_stackinp core_p 0 cparasitic C=100f
+xwire_stackinn core_n 0 cparasitic C=100f
+xwire_loadp load_p 0 cparasitic C=58.5f
+xwire_loadn load_n 0 cparasitic C=58.5f
+xwire_stackoutp rload_p 0 cparasitic C=2.8f
+xwire_stackoutn rload_n 0 cparasitic C=2.8f
 xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
 .options reltol=1e-5 method=gear

@@ -8,7 +8,8 @@ vcc vcc 0 dc {vdd}
 .include include/quantiser.inc
 
 * the chain block by block, with a series probe in front of each block input (the + side faces the block)
-* and one between OUTP/OUTN and the quantiser that looks back into the output; the core is the drawn one
+* and one between OUTP/OUTN and the quantiser that looks back into the output; the core and the output
+* stack are the drawn ones, so probes 1, 2, 4, 6 and 7 see drawn cells on one side or both
 xbias iref vcm ib_efin ib_gm ib_gf ib_vga ib_cascode ib_efout vcc 0 bias
 vprobe1p in_p inp dc 0 ac 0
 vprobe1n in_n inn dc 0 ac 0
@@ -18,10 +19,7 @@ vprobe2n gm_n buf_n dc 0 ac 0
 xcore gm_p gm_n core_p core_n ib_gm ib_gf vcc 0 core
 vprobe4p vga_p core_p dc 0 ac 0
 vprobe4n vga_n core_n dc 0 ac 0
-xvga vga_p vga_n load_n load_p g2 g1 g0 ib_vga vcc 0 vga
-vprobe5p casc_p load_p dc 0 ac 0
-vprobe5n casc_n load_n dc 0 ac 0
-xcascode casc_p casc_n rload_p rload_n ib_cascode vcc 0 cascode
+xstack vga_p vga_n rload_p rload_n g2 g1 g0 ib_vga ib_cascode vcc 0 output_stack
 vprobe6p out_p rload_p dc 0 ac 0
 vprobe6n out_n rload_n dc 0 ac 0
 xout out_p out_n outp outn ib_efout vcc 0 ef_out
@@ -34,15 +32,14 @@ xwire_bufp buf_p 0 cparasitic C=15f
 xwire_bufn buf_n 0 cparasitic C=15f
 xwire_corep core_p 0 cparasitic C=20f
 xwire_coren core_n 0 cparasitic C=20f
-xwire_loadp load_p 0 cparasitic C=15f
-xwire_loadn load_n 0 cparasitic C=15f
 xwire_outp outp 0 cparasitic C=10f
 xwire_outn outn 0 cparasitic C=10f
 
-* A second chain for the gm to gain_fixed probe alone, because the drawn core has no break between them.
-* It takes the same drive through its own source resistors and coupling, and the core is split into its
-* gm and gain_fixed schematic cells, with the drawn core's extracted capacitance on the nets between them
-* and on its outputs (63 and 36 fF a side).
+* A second chain for the probes inside the drawn cells: gm to gain_fixed (probe 3) and vga to cascode
+* (probe 5). It takes the same drive through its own source resistors and coupling, and the core and the
+* stack are split into their schematic cells, with the drawn cells' extracted wiring capacitance on the
+* nets between them and on their ports: 63 and 36 fF a side in the core, and 100, 58.5 and 2.8 fF a side
+* on the stack's inputs, cascode emitter nodes and outputs.
 esrcp_split srcp_split 0 srcp 0 1
 esrcn_split srcn_split 0 srcn 0 1
 rsrcp_split srcp_split srcp_split_r 100 noisy=0
@@ -59,7 +56,9 @@ vprobe3p gf_p gmout_p dc 0 ac 0
 vprobe3n gf_n gmout_n dc 0 ac 0
 xgf_split gf_p gf_n core_split_p core_split_n ib_gf_split vcc 0 gain_fixed
 xvga_split core_split_p core_split_n load_split_n load_split_p g2 g1 g0 ib_vga_split vcc 0 vga
-xcascode_split load_split_p load_split_n rload_split_p rload_split_n ib_cascode_split vcc 0 cascode
+vprobe5p casc_p load_split_p dc 0 ac 0
+vprobe5n casc_n load_split_n dc 0 ac 0
+xcascode_split casc_p casc_n rload_split_p rload_split_n ib_cascode_split vcc 0 cascode
 xout_split rload_split_p rload_split_n outp_split outn_split ib_efout_split vcc 0 ef_out
 xload_split outp_split outn_split vcc 0 quantiser
 xwire_gmoutp gmout_p 0 cparasitic C=63f
@@ -70,8 +69,12 @@ xwire_corep_split core_split_p 0 cparasitic C=20f
 xwire_coren_split core_split_n 0 cparasitic C=20f
 xwire_bufp_split buf_split_p 0 cparasitic C=15f
 xwire_bufn_split buf_split_n 0 cparasitic C=15f
-xwire_loadp_split load_split_p 0 cparasitic C=15f
-xwire_loadn_split load_split_n 0 cparasitic C=15f
+xwire_stackinp_split core_split_p 0 cparasitic C=100f
+xwire_stackinn_split core_split_n 0 cparasitic C=100f
+xwire_loadp_split load_split_p 0 cparasitic C=58.5f
+xwire_loadn_split load_split_n 0 cparasitic C=58.5f
+xwire_stackoutp_split rload_split_p 0 cparasitic C=2.8f
+xwire_stackoutn_split rload_split_n 0 cparasitic C=2.8f
 xwire_outp_split outp_split 0 cparasitic C=10f
 xwire_outn_split outn_split 0 cparasitic C=10f
 

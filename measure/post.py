@@ -72,6 +72,9 @@ def noise(folder):
     return {"nf_db": worst, "nf_worst_code": code} | {f"nf_code{index}_db": value for index, value in enumerate(figures)}
 
 
+STACK = "xdut.xstack"
+
+
 def _terminals(folder):
     texts = netlist.read_texts(folder / "run.sp", folder / "cells.spice")
     return netlist.npn_terminals(texts, "xdut")
@@ -125,6 +128,14 @@ def _node(plot, name):
     raise MeasurementError(f"node {name} is not in plot '{plot.name}'")
 
 
+def _stack_node(plot, name):
+    """A net inside the output stack, by its schematic path or by the extracted cell's flat name."""
+    for path in (f"{STACK}.{name}", f"{STACK}.{name.replace('.', '_')}"):
+        if path in plot or f"v({path})" in plot:
+            return _node(plot, path)
+    raise MeasurementError(f"net {name} of the output stack is not in plot '{plot.name}'")
+
+
 def tone_amplitudes(plot, signal, end=None, cycles=16):
     return harmonics.harmonics(np.real(plot.scale), np.real(signal), TONE, cycles, end=end)
 
@@ -139,7 +150,7 @@ def hd(folder):
                "output_mvpp": 2 * level * 1e3}
     figures["vce_max_v"] = largest_vce([plot], _terminals(folder))
     figures["vcb_min_v"] = smallest_vcb([plot], _junctions(folder))
-    figures["bleed_vsd_min_v"] = float(min(np.min(_node(plot, f"xdut.xcascode.bleed_source_{side}") - _node(plot, f"xdut.load{side}"))
+    figures["bleed_vsd_min_v"] = float(min(np.min(_stack_node(plot, f"xcascode.bleed_source_{side}") - _stack_node(plot, f"load{side}"))
                                            for side in ("p", "n")))
     # all node voltages over 16 cycles come to about 50 MB a run, so the file goes once it is read
     (folder / "hd.raw").unlink()

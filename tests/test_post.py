@@ -64,8 +64,8 @@ def _transient(path, output_peak, hd3_dbc=-65.0, cycles=32):
     time = np.arange(cycles * 256 + 1) / (256 * post.TONE)
     phase = 2 * np.pi * post.TONE * time
     output = output_peak * (np.cos(phase) + 10 ** (hd3_dbc / 20) * np.cos(3 * phase))
-    names = ["time", "v(outp)", "v(outn)", "vcc", "xdut.loadp", "xdut.loadn", "xdut.c1", "xdut.e1", "xdut.b1",
-             "xdut.xcascode.bleed_source_p", "xdut.xcascode.bleed_source_n"]
+    names = ["time", "v(outp)", "v(outn)", "vcc", "xdut.xstack.loadp", "xdut.xstack.loadn", "xdut.c1", "xdut.e1", "xdut.b1",
+             "xdut.xstack.xcascode.bleed_source_p", "xdut.xstack.xcascode_bleed_source_n"]
     data = np.column_stack([time, output / 2, -output / 2, np.full_like(time, 2.5), 1.9 + output / 2,
                             1.9 - output / 2, 1.2 + output, np.full_like(time, 0.1), np.full_like(time, 1.5),
                             np.full_like(time, 2.2), np.full_like(time, 2.2)])
@@ -84,6 +84,14 @@ def test_hd_known_answer_and_level_check(tmp_path):
     assert figures["vcb_min_v"] == pytest.approx(1.2 - 0.2 * (1 + 10 ** (-65 / 20)) - 1.5, abs=2e-3)
     _transient(tmp_path, 0.21)
     with pytest.raises(MeasurementError, match="within 2 %"):
+        post.hd(tmp_path)
+
+
+def test_hd_without_the_bleed_source_fails(tmp_path):
+    _transient(tmp_path, 0.2)
+    raw = (tmp_path / "hd.raw").read_bytes().replace(b"xcascode_bleed_source_n", b"xcascode_bleed_drain__n")
+    (tmp_path / "hd.raw").write_bytes(raw)
+    with pytest.raises(MeasurementError, match="bleed_source_n of the output stack"):
         post.hd(tmp_path)
 
 
