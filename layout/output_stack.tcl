@@ -203,6 +203,22 @@ set yd2 -17.5
 # upper edge of the lower one, and the bleed row between them
 set loadp {4.6 5.6}
 set loadn {-5.6 -4.6}
+
+# The LOAD buses keep their outer edge and narrow from the channel side toward the right end,
+# where they carry less. Each step is {x where it ends, width}: up to the last dump collector a
+# bus may carry 2.3 mA, then at most 1.35, 1.05 and 0.65 mA, against 2 mA per um of metal4.
+set taper {{11.0 1.0} {33.0 0.7} {66.0 0.55} {1000.0 0.35}}
+proc band {net x} {
+    global taper loadp loadn
+    foreach step $taper {
+        lassign $step xend width
+        if {$x < $xend} break
+    }
+    if {$net eq "P"} {
+        return [list [expr {[lindex $loadp 1] - $width}] [lindex $loadp 1]]
+    }
+    return [list [lindex $loadn 0] [expr {[lindex $loadn 0] + $width}]]
+}
 set reachp {}
 set reachn {}
 proc loadtap {net x} {
@@ -214,11 +230,11 @@ proc loadtap {net x} {
 channel c1 16.4 {{INP 1.0} {gap 0.4} {INN 1.0} {gap 0.4} {DUMP 1.2} {gap 0.4} {TAIL 1.5}}
 channel c2 -9.3 {{TAIL 1.5} {gap 0.4} {DUMP 1.2} {gap 0.4} {INN 1.0} {gap 0.4} {INP 1.0}}
 
-# Collectors reach their own bus, and a collector on the far bus goes down (or up) on metal3
-# past the bleed row; at every x one row's collector is near and the other's far, so both
-# land on the same via stack.
+# Collectors reach their own bus, and a collector on the far bus goes down (or up) past the
+# bleed row; at every x one row's collector is near and the other's far, so both land on the
+# same via stack. The far collector passes under its own row's bus on metal2 and crosses the
+# channel on a 0.2 um metal3 line, to keep its overlap with the other side small.
 proc pair {row y dir chan roles} {
-    global loadp loadn
     for {set i 0} {$i < 30} {incr i} {
         set x [hx $i]
         set r [lindex $roles $i]
@@ -232,19 +248,23 @@ proc pair {row y dir chan roles} {
         if {[string length $r] == 2} { set e DUMP } else { set e TAIL }
         collector $x $y $dir
         set near [expr {$dir == -1 ? "P" : "N"}]
+        lassign [band $c $x] b1 b2
         if {$c eq $near} {
-            if {$dir == -1} { set bus $loadp } else { set bus $loadn }
-            lassign $bus b1 b2
             rect metal2 [expr {$x - 0.3}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.3}] [expr {$dir == -1 ? $b1 : $b2}]
             via 2 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
             via 3 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
         } else {
-            if {$dir == -1} { set bus $loadn } else { set bus $loadp }
-            lassign $bus b1 b2
-            set y20 [expr {$y + 2.0 * $dir}]
-            rect metal2 [expr {$x - 0.3}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.3}] $y20
-            via 2 [expr {$x - 0.3}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.3}] $y20
-            rect metal3 [expr {$x - 0.2}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.2}] [expr {$dir == -1 ? $b1 : $b2}]
+            lassign [band $near $x] o1 o2
+            if {$dir == -1} {
+                set v1 [expr {$o1 - 0.55}]
+                set v2 [expr {$o1 - 0.15}]
+            } else {
+                set v1 [expr {$o2 + 0.15}]
+                set v2 [expr {$o2 + 0.55}]
+            }
+            rect metal2 [expr {$x - 0.2}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.2}] [expr {$dir == -1 ? $v1 : $v2}]
+            via 2 [expr {$x - 0.2}] $v1 [expr {$x + 0.2}] $v2
+            rect metal3 [expr {$x - 0.1}] [expr {$dir == -1 ? $v2 : $v1}] [expr {$x + 0.1}] [expr {$dir == -1 ? $b1 : $b2}]
             via 3 [expr {$x - 0.2}] $b1 [expr {$x + 0.2}] $b2
         }
         loadtap $c $x
@@ -434,14 +454,22 @@ foreach {p y dir} [list P $y1 1 N $y2 -1] {
 set xbase -117.0
 rect metal3 [expr {$xbase - 1.0}] -0.3 [expr {[lindex $xcas 0] + 1.8}] 0.3
 
-# LOAD buses from their first tap to their last
-proc loadbus {taps y1 y2} {
+# LOAD buses from their first tap to their last, step by step
+proc loadbus {net taps} {
+    global taper
     set lo [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
-    rect metal4 $lo $y1 $hi $y2
+    foreach step $taper {
+        set xend [expr {min([lindex $step 0], $hi)}]
+        if {$xend > $lo} {
+            lassign [band $net $lo] y1 y2
+            rect metal4 $lo $y1 $xend $y2
+        }
+        set lo [expr {max($lo, $xend)}]
+    }
 }
-loadbus $reachp {*}$loadp
-loadbus $reachn {*}$loadn
+loadbus P $reachp
+loadbus N $reachn
 
 # The cascodes' 2 mA enter at the left end and leave along the pair rows, so the buses are
 # wider up to the first pair collector.
