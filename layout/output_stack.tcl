@@ -381,7 +381,7 @@ proc island {name x kind} {
             via 1 [expr {$x - 0.15}] -0.35 [expr {$x + 0.15}] 0.35
             via 2 [expr {$x - 0.2}] -0.35 [expr {$x + 0.2}] 0.35
             via 3 [expr {$x - 0.2}] -0.35 [expr {$x + 0.2}] 0.35
-            rect metal4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $bus
+            rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $bus
             loadtap $kind $x
         }
     }
