@@ -162,18 +162,19 @@ end. The cascodes sit at the left end beside the pair rows, P above and N below.
 terminals on one net (GND for the HBTs and the NMOS, bleed_gate for the bleed dummies), so LVS drops it.
 
 LOADP runs on metal4 along the lower edge of the upper pair row and LOADN along the upper edge of the
-lower one. A collector in the near row drops straight onto its bus, one in the far row crosses the bleed
-row on metal3, and at every position one row is near and the other far, so both sides have the same 14
-short and 14 long connections. INP, INN, TAIL and DUMP leave the base channels on metal5 straps at the
-centre, which cross both LOAD buses alike.
+lower one. A collector in the near row drops straight onto its bus. One in the far row passes under its
+own row's bus on metal2 and crosses the bleed row on a 0.2 um metal3 line. At every position one row is
+near and the other far, so both sides have the same 14 short and 14 long connections. INP, INN, TAIL and
+DUMP leave the base channels on metal5 straps at the centre, which cross both LOAD buses alike.
 
 Branch currents stay within the densities of the SG13G2 Process Specification (section Maximum Current
 Densities): the DAC's TAIL bus is 2.4 um of metal4 for at most 4.3 mA on each side of its straps, the
 TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, the DAC's GND buses 2 um
-of metal3 for 4 mA each, the bleed source lines 1.2 um of metal2 for 2.02 mA, and the LOAD buses 1 um of
-metal4, widened to 1.4 um where the cascodes' 2 mA enter.
+of metal3 for 4 mA each, and the bleed source lines 1.2 um of metal2 for 2.02 mA. The LOAD buses are
+1.4 um of metal4 where the cascodes' 2 mA enter and 1 um up to the dump quad, and then narrow in steps
+of 0.7, 0.6 and 0.4 um toward the right end, where they carry at most 1.35, 1.2 and 0.75 mA.
 
-The figures come from commit dfa6655, by `signoff run signoff/output_stack.toml --only drc,lvs,pex`
+The figures come from commit c564a90, by `signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1`
 (area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
 
 | figure | value |
@@ -181,15 +182,18 @@ The figures come from commit dfa6655, by `signoff run signoff/output_stack.toml 
 | DRC (KLayout, the kit's deck) | no errors |
 | LVS (Magic and netgen) | match |
 | size | 245.8 x 107.9 um, 26524 um2 |
-| wiring capacitance, all nets | 1607 fF |
-| LOADP, LOADN | 58.7 / 58.4 fF, of which 23.8 / 23.1 fF to GND and 6.0 fF between them (schematic estimate 25 fF a side) |
-| INP, INN | 100.3 / 99.8 fF, of which 28.0 fF between them |
+| wiring capacitance, all nets | 1602 fF |
+| LOADP, LOADN | 54.6 / 54.3 fF, of which 23.8 / 23.2 fF to GND and 3.3 fF between them (schematic estimate 25 fF a side) |
+| INP, INN | 100.2 / 99.7 fF, of which 28.0 fF between them |
 | OUTP, OUTN | 2.8 fF each |
-| TAIL | 182.6 fF, of which 16.4 fF to DUMP |
+| TAIL | 182.3 fF, of which 16.4 fF to DUMP |
 | DUMP | 104.6 fF |
+| stack HD3, extracted, fast / tt | -65.29 / -67.92 dBc (-65.17 / -67.80 dBc on commit a62f6dd) |
 
-The notes "output stack layout: wiring capacitance of the cascode emitter node" give the drafts before
-the LOAD buses were thinned out.
+The stack HD3 comes from `signoff sim signoff/output_stack.toml output_stack --corner fast` (and
+`--corner tt`) on the extracted cell. The notes "output stack layout: wiring capacitance of the cascode
+emitter node" give every draft of the LOAD wiring, from the first at 68.9 fF a side to this one, and
+why the rest stays with this floorplan.
 
 ![output stack layout](doc/output_stack_layout.png)
 

@@ -42,3 +42,91 @@ of metal3, about 0.75 fF each, 10.5 fF a side. Both sides stay equal within 0.5 
 architecture's expression, where the vga term grows in proportion to the node's capacitance, the
 extra 34 fF a side over the estimate on about 200 fF would cost about 1.4 dB on that term; the
 chain testbenches on the extracted cell will give the real figure.
+
+## Attempt on the LOAD buses
+
+With the whole stack drawn, LOADP and LOADN carried 58.7 / 58.4 fF of wiring and the stack's own
+testbench gave -65.17 dBc HD3 at fast. We took the LOAD wiring down once more without touching the
+floorplan. Three changes were kept:
+
+- Each LOAD bus keeps its outer edge along its pair row and narrows from the channel side toward the
+  right end, where it carries less (steps below). Narrowing from the channel side also shortens every
+  crossing of the other side under it.
+- A far collector now passes under its own row's bus on 0.4 um metal2 and crosses the channel on a
+  0.2 um metal3 line, with 0.4 um pads only at the via2 and via3. Before, the 0.4 um metal3 ran under
+  the other side's metal4 for the full bus width, which gave most of the coupling between LOADP and
+  LOADN.
+- The bleed drain straps are 0.2 um of metal4 instead of 0.4 um, for the 0.2 mA of a unit.
+
+| bus segment (x, um) | width (um) | highest current (mA) |
+|---|---|---|
+| cascodes to the first pair collector (-112 to -84.8) | 1.4 | 2.0 (2.2) |
+| to 11, past the last dump collector | 1.0 | 2.1 (2.3) |
+| 11 to 33 | 0.7 | 1.2 (1.35) |
+| 33 to 66 | 0.6 | 1.1 (1.2) |
+| 66 to the last tap | 0.4 | 0.7 (0.75) |
+
+The currents are the largest flow along each segment over codes 0, 3 and 7, taking the emitter
+current of the pair devices (TAIL) and of the dump devices shared equally within each set. The first
+figure is for 4 mA a side with 2 mA from the cascode, the one in parentheses the largest over 3.6 to
+4.5 mA a side with 1.6 to 2.2 mA from the cascode. The 1 um segment at 2.1 mA is as it was before.
+Note that the dump quad pulls up to 0.5 mA per collector at code 0, so the bus cannot narrow before
+it.
+
+Every draft was built with `make layout`, extracted with
+`signoff extract signoff/output_stack.toml output_stack`, and summed over the Cw elements on loadp and
+loadn of build/extracted/output_stack.spice. The figures are in fF, LOADP / LOADN.
+
+| draft | total | to GND | to own bleed source | to TAIL | LOADP to LOADN | to bleed_gate | to other bleed source | to DUMP | kept |
+|---|---|---|---|---|---|---|---|---|---|
+| before, commit a62f6dd | 58.7 / 58.4 | 23.8 / 23.1 | 8.6 / 8.5 | 7.7 / 7.9 | 6.0 | 3.1 / 3.0 | 2.9 / 2.8 | 1.5 / 1.5 | |
+| crossings on 0.2 um metal3 | 57.6 / 57.3 | 23.9 / 23.2 | 8.3 / 8.2 | 7.7 / 7.9 | 5.6 | 3.0 / 2.9 | 2.6 / 2.5 | 1.5 / 1.5 | yes |
+| and both buses 0.5 um all along (too narrow for 2 mA, for scale only) | 53.3 / 53.2 | 22.9 / 22.3 | 7.6 / 7.6 | 7.3 / 7.6 | 4.0 | 3.0 / 2.8 | 2.5 / 2.4 | 1.4 / 1.4 | no |
+| tapered buses, far collectors under their own row's bus on metal2, commit d6d1ea8 | 54.7 / 54.5 | 23.7 / 23.1 | 8.0 / 7.9 | 7.5 / 7.7 | 3.3 | 3.0 / 2.9 | 2.6 / 2.6 | 1.5 / 1.5 | yes |
+| and the buses 0.2 um nearer the channel | 54.8 / 54.6 | 23.7 / 23.1 | 8.2 / 8.1 | 7.3 / 7.6 | 3.3 | 3.0 / 2.9 | 2.7 / 2.7 | 1.5 / 1.5 | no |
+| and the channel crossings on metal5 | 55.3 / 54.7 | 24.1 / 23.4 | 7.2 / 7.1 | 7.6 / 7.9 | 5.0 | 2.8 / 2.7 | 2.0 / 1.9 | 1.5 / 1.5 | no |
+| bleed drain straps 0.2 um, commit 7225417 | 54.5 / 54.3 | 23.7 / 23.1 | 7.9 / 7.8 | 7.5 / 7.7 | 3.3 | 3.0 / 2.9 | 2.6 / 2.6 | 1.5 / 1.5 | yes |
+| last steps 0.6 and 0.4 um for the current, commit c564a90 | 54.6 / 54.3 | 23.8 / 23.2 | 7.9 / 7.8 | 7.5 / 7.7 | 3.3 | 3.0 / 2.9 | 2.6 / 2.6 | 1.5 / 1.5 | yes |
+
+Both sides stay equal within 0.6 %. The cascode base (1.5 fF a side) did not move. The other nets
+stayed where they were: INP and INN 100.2 / 99.7 fF (100.3 / 99.8 before), TAIL 182.3 fF (182.6),
+DUMP 104.6 fF (104.6), and all wiring 1601.5 fF (1606.9).
+
+The metal5 crossings lowered the couplings to the bleed nets by 1.5 fF, but their via pads sit 0.3 um
+from the other side's bus and added 1.7 fF between LOADP and LOADN, and their fringe to the substrate
+is no smaller than that of 0.2 um metal3. The two crossings a side at the dump quad stay on metal3 in
+every draft, because the centre straps leave no room for metal5 there. Moving the bleed source lines
+nearer the bleed row is not possible, because they would run over the reference unit's metal2.
+
+The stack's own testbench, run on the extracted cell, gave:
+
+| corner | stack HD3 before (a62f6dd) | stack HD3 after (c564a90) |
+|---|---|---|
+| fast | -65.17 dBc | -65.29 dBc |
+| tt | -67.80 dBc | -67.92 dBc |
+
+The "before" figures come from `signoff sim signoff/output_stack.toml output_stack --corner fast,tt`
+on the GDS of commit a62f6dd, the "after" ones from
+`signoff sim signoff/output_stack.toml output_stack --corner fast` and `--corner tt` on commit
+c564a90. With about 200 fF of devices a side, 4.1 fF less wiring is 1.6 % off the node and should be
+worth about 0.14 dB. The runs show 0.12 dB at both corners. The chain testbenches were not run on
+this layout.
+
+## Why the rest stays
+
+The part to GND (23.8 fF a side) is fringe and follows the length of the wiring, not its width or
+metal. With Magic's coefficients for this kit a 100 um line over bare substrate is 6.8 fF on 1 um of
+metal4, 6.3 fF on 0.5 um of metal4 or on 1 um of metal5, 6.5 fF on 0.2 um of metal3, and 11.8 fF as
+0.5 um of metal4 and metal5 stacked. So the 200 um bus gives about 13 fF and the 14 crossings of 10 um
+about 9 fF, whatever they are drawn in. A bus on metal5 would also have to drop to metal4 under the
+centre straps and would save at most 1 fF a side, and TopMetal1 has more fringe than metal4, so
+neither was drawn. A grounded shield only moves fringe to GND. The part to TAIL, about 0.3 fF per
+pair device, comes mostly from inside the kit cell, where the collector pin lies 0.24 um from the
+emitter's metal.
+
+Going much further needs a new floorplan. The crossings are set by the 11 um between the two pair
+rows' collectors, that is by the bleed row in the channel. Joining two neighbouring far collectors
+before they cross would save one crossing for 6.3 um of jog beside the other side's bus. That was not
+tried, because the far positions do not pair up alike on the two sides (the N side has seven pairs,
+the P side four pairs, a run of three at the dump quad and three singles), so P and N would no
+longer be equal.
