@@ -11,7 +11,7 @@ vcc vcc 0 dc {vdd}
 * The drawn core has no break between gm and gain_fixed, nor the drawn output stack between the vga and
 * the cascode, so they are the schematic cells here, with the drawn cells' extracted wiring capacitance on
 * the nets they fit across: 63 and 36 fF a side between gm and gain_fixed and on the core's outputs, and
-* 100, 58.5 and 2.8 fF a side on the stack's inputs, cascode emitter nodes and outputs. The stack's TAIL
+* 100, 55.3 and 2.8 fF a side on the stack's inputs, cascode emitter nodes and outputs. The stack's TAIL
 * and DUMP wiring (183 and 105 fF) is inside the vga cell and left out here.
 * Each probe sits on the input side of its block's wire load, so a stage's response includes the load
 * on its own output.
@@ -42,8 +42,8 @@ xwire_corep core_p 0 cparasitic C=20f
 xwire_coren core_n 0 cparasitic C=20f
 xwire_stackinp core_p 0 cparasitic C=100f
 xwire_stackinn core_n 0 cparasitic C=100f
-xwire_loadp load_p 0 cparasitic C=58.5f
-xwire_loadn load_n 0 cparasitic C=58.5f
+xwire_loadp load_p 0 cparasitic C=55.3f
+xwire_loadn load_n 0 cparasitic C=55.3f
 xwire_stackoutp rload_p 0 cparasitic C=2.8f
 xwire_stackoutn rload_n 0 cparasitic C=2.8f
 xwire_outp outp 0 cparasitic C=10f

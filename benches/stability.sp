@@ -38,7 +38,7 @@ xwire_outn outn 0 cparasitic C=10f
 * A second chain for the probes inside the drawn cells: gm to gain_fixed (probe 3) and vga to cascode
 * (probe 5). It takes the same drive through its own source resistors and coupling, and the core and the
 * stack are split into their schematic cells, with the drawn cells' extracted wiring capacitance on the
-* nets between them and on their ports: 63 and 36 fF a side in the core, and 100, 58.5 and 2.8 fF a side
+* nets between them and on their ports: 63 and 36 fF a side in the core, and 100, 55.3 and 2.8 fF a side
 * on the stack's inputs, cascode emitter nodes and outputs.
 esrcp_split srcp_split 0 srcp 0 1
 esrcn_split srcn_split 0 srcn 0 1
@@ -71,8 +71,8 @@ xwire_bufp_split buf_split_p 0 cparasitic C=15f
 xwire_bufn_split buf_split_n 0 cparasitic C=15f
 xwire_stackinp_split core_split_p 0 cparasitic C=100f
 xwire_stackinn_split core_split_n 0 cparasitic C=100f
-xwire_loadp_split load_split_p 0 cparasitic C=58.5f
-xwire_loadn_split load_split_n 0 cparasitic C=58.5f
+xwire_loadp_split load_split_p 0 cparasitic C=55.3f
+xwire_loadn_split load_split_n 0 cparasitic C=55.3f
 xwire_stackoutp_split rload_split_p 0 cparasitic C=2.8f
 xwire_stackoutn_split rload_split_n 0 cparasitic C=2.8f
 xwire_outp_split outp_split 0 cparasitic C=10f

@@ -205,10 +205,10 @@ set loadp {4.6 5.6}
 set loadn {-5.6 -4.6}
 
 # The LOAD buses keep their outer edge and narrow from the channel side toward the right end,
-# where they carry less. Each step is {x where it ends, width}. Past the last dump collector a
-# bus carries at most 1.35, 1.2 and 0.75 mA over codes and bias spread, against 2 mA per um of
-# metal4.
-set taper {{11.0 1.0} {33.0 0.7} {66.0 0.6} {1000.0 0.4}}
+# where they carry less. Each step is {x where it ends, width}. Up to the last dump collector a
+# bus carries up to 2.3 mA over codes and bias spread, then at most 1.35, 1.2 and 0.75 mA, against
+# 2 mA per um of metal4.
+set taper {{11.0 1.2} {33.0 0.7} {66.0 0.6} {1000.0 0.4}}
 proc band {net x} {
     global taper loadp loadn
     foreach step $taper {
