@@ -171,10 +171,11 @@ Branch currents stay within the densities of the SG13G2 Process Specification (s
 Densities): the DAC's TAIL bus is 2.4 um of metal4 for at most 4.3 mA on each side of its straps, the
 TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, the DAC's GND buses 2 um
 of metal3 for 4 mA each, and the bleed source lines 1.2 um of metal2 for 2.02 mA. The LOAD buses are
-1.4 um of metal4 where the cascodes' 2 mA enter and 1 um up to the dump quad, and then narrow in steps
+1.4 um of metal4 where the cascodes' 2 mA enter and 1.2 um up to the dump quad (2.3 mA at most over the
+codes and the bias spread), and then narrow in steps
 of 0.7, 0.6 and 0.4 um toward the right end, where they carry at most 1.35, 1.2 and 0.75 mA.
 
-The figures come from commit c564a90, by `signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1`
+The figures come from commit 5ddb98f, by `signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1`
 (area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
 
 | figure | value |
@@ -183,7 +184,7 @@ The figures come from commit c564a90, by `signoff run signoff/output_stack.toml 
 | LVS (Magic and netgen) | match |
 | size | 245.8 x 107.9 um, 26524 um2 |
 | wiring capacitance, all nets | 1602 fF |
-| LOADP, LOADN | 54.6 / 54.3 fF, of which 23.8 / 23.2 fF to GND and 3.3 fF between them (schematic estimate 25 fF a side) |
+| LOADP, LOADN | 55.5 / 55.2 fF, of which 24.0 / 23.4 fF to GND and 3.5 fF between them (schematic estimate 25 fF a side) |
 | INP, INN | 100.2 / 99.7 fF, of which 28.0 fF between them |
 | OUTP, OUTN | 2.8 fF each |
 | TAIL | 182.3 fF, of which 16.4 fF to DUMP |

@@ -87,6 +87,7 @@ loadn of build/extracted/output_stack.spice. The figures are in fF, LOADP / LOAD
 | and the channel crossings on metal5 | 55.3 / 54.7 | 24.1 / 23.4 | 7.2 / 7.1 | 7.6 / 7.9 | 5.0 | 2.8 / 2.7 | 2.0 / 1.9 | 1.5 / 1.5 | no |
 | bleed drain straps 0.2 um, commit 7225417 | 54.5 / 54.3 | 23.7 / 23.1 | 7.9 / 7.8 | 7.5 / 7.7 | 3.3 | 3.0 / 2.9 | 2.6 / 2.6 | 1.5 / 1.5 | yes |
 | last steps 0.6 and 0.4 um for the current, commit c564a90 | 54.6 / 54.3 | 23.8 / 23.2 | 7.9 / 7.8 | 7.5 / 7.7 | 3.3 | 3.0 / 2.9 | 2.6 / 2.6 | 1.5 / 1.5 | yes |
+| first step 1.2 um, for up to 2.3 mA up to the dump quad, commit 5ddb98f | 55.5 / 55.2 | 24.0 / 23.4 | 8.1 / 8.0 | 7.6 / 7.8 | 3.5 | 3.0 / 2.9 | 2.7 / 2.7 | 1.6 / 1.6 | yes |
 
 Both sides stay equal within 0.6 %. The cascode base (1.5 fF a side) did not move. The other nets
 stayed where they were: INP and INN 100.2 / 99.7 fF (100.3 / 99.8 before), TAIL 182.3 fF (182.6),
@@ -110,7 +111,8 @@ on the GDS of commit a62f6dd, the "after" ones from
 `signoff sim signoff/output_stack.toml output_stack --corner fast` and `--corner tt` on commit
 c564a90. With about 200 fF of devices a side, 4.1 fF less wiring is 1.6 % off the node and should be
 worth about 0.14 dB. The runs show 0.12 dB at both corners. The chain testbenches were not run on
-this layout.
+that layout. The first step of the taper then went back from 1.0 to 1.2 um, because up to the dump
+quad a bus carries up to 2.3 mA over the codes and the bias spread, which cost 0.9 fF a side.
 
 ## Why the rest stays
 
