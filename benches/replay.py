@@ -22,15 +22,27 @@ KIT_DEVICE = "npn13g2"
 REPLAY_DEVICE = "npn13G2_area"
 KIT_LIBRARY = "sg13g2_hbt_mod.lib"
 # top-level instance of the chain that holds each block's devices
-BLOCKS = {"xin": "ef_in", "xcore": "core", "xvga": "vga", "xcascode": "cascode", "xout": "ef_out"}
+BLOCKS = {"xin": "ef_in", "xcore": "core", "xstack": "output_stack", "xout": "ef_out"}
 REPLAYED = ["ef_in", "gm", "gain_fixed", "vga", "cascode", "ef_out", "all"]
 # every npn at its area with the seed's own MOS, resistor and capacitor draws, which must give the seed's HD2
 OWN_DRAWS = "all_own_draws"
 # every npn at area 1 with those draws, the share of the MOS, resistors and capacitors
 PASSIVES = "mos_passives"
 EXACT_DB = 0.05
-# the vga's instances by name: its diodes, its pair and the dump quad
-VGA_PARTS = {"xqd": "vga_diodes", "xqp": "vga_pair", "xqx": "vga_dump"}
+# collector, base and emitter nets of each array in the extracted output stack, where the vga's OUTP
+# is loadn and its OUTN is loadp
+STACK_ARRAYS = [
+    ("qdp", {"vcc"}, {"vcc"}, {"inp"}),
+    ("qdn", {"vcc"}, {"vcc"}, {"inn"}),
+    ("qpp", {"loadn"}, {"inn"}, {"xvga_tail"}),
+    ("qpn", {"loadp"}, {"inp"}, {"xvga_tail"}),
+    ("qx", {"loadp", "loadn"}, {"inp", "inn"}, {"xvga_dump"}),
+    ("cascode", {"outp", "outn"}, {"xcascode_cascode_base"}, {"loadp", "loadn"}),
+    ("dummy", {"gnd"}, {"gnd"}, {"gnd"}),
+]
+# the vga's schematic arrays and the part of the vga that each belongs to
+VGA_ARRAYS = {"qdp": "vga_diodes", "qdn": "vga_diodes", "qpp": "vga_pair", "qpn": "vga_pair", "qx": "vga_dump"}
+VGA_PARTS = list(dict.fromkeys(VGA_ARRAYS.values()))
 # the six significant digits of show and post.log
 AREA_DIGITS = 1e-5
 REPRODUCED_DB = 0.5
@@ -49,29 +61,32 @@ class SimulationError(RuntimeError):
 def npn_instances(texts, top=TOP_INSTANCE):
     """[(device path, subcircuit, instance, nets)] of every npn13G2 under the top instance, in netlist order.
 
-    The areas are set line by line, so a subcircuit with npn devices that is instantiated twice fails.
+    The nets are the collector, base, emitter and substrate as named on the device's own line, in its
+    subcircuit. The areas are set line by line, so a subcircuit with npn devices that is instantiated twice fails.
     """
-    tops = [entry for entry in netlist.read_subcircuits(texts)[1] if entry[0] == top]
-    if len(tops) != 1:
-        raise MeasurementError(f"{len(tops)} top-level instances named {top}")
+    circuits, tops = netlist.read_subcircuits(texts)
+    count = [entry[0] for entry in tops].count(top)
+    if count != 1:
+        raise MeasurementError(f"{count} top-level instances named {top}")
     found, seen = [], set()
-    for path, _, nets, parent, name in netlist.device_instances(texts, top, [KIT_DEVICE]):
+    for path, _, _, parent, name in netlist.device_instances(texts, top, [KIT_DEVICE]):
         if (parent, name) in seen:
             raise MeasurementError(f"{name} of {parent} is instantiated more than once")
         seen.add((parent, name))
-        found.append((path, parent, name, nets))
+        nets = next(nodes for instance, nodes, _ in circuits[parent][1] if instance == name)
+        found.append((path, parent, name, ["gnd" if net in netlist.GROUND else net for net in nets]))
     return found
 
 
-def core_block(nets, core):
+def core_block(nets):
     """gm, gain_fixed or dummy for a device of the extracted core, from its collector, base and emitter nets.
 
     The layout's instances carry only numbers, so the block is read from the nets: the gm pair collects
     on the MID nets, the gain_fixed pair takes its bases from them, and its diodes have base and collector on VCC.
     """
     collector, base, emitter = nets[:3]
-    middle = {f"{core}.midp", f"{core}.midn"}
-    if collector == base == emitter == "0":
+    middle = {"midp", "midn"}
+    if collector == base == emitter == "gnd":
         return "dummy"
     if collector in middle:
         return "gm"
@@ -80,38 +95,57 @@ def core_block(nets, core):
     raise MeasurementError(f"a core device on {collector}, {base}, {emitter} fits no block")
 
 
+def stack_array(nets):
+    """The schematic array (qdp, qdn, qpp, qpn or qx of the vga), cascode or dummy for a device of the
+    extracted output stack, from its collector, base and emitter nets.
+
+    The vga's diodes are told apart by their emitter and its pair devices by their base, so qpp is the
+    pair device on the base INN and qdn the diode on INN.
+    """
+    collector, base, emitter = nets[:3]
+    for array, collectors, bases, emitters in STACK_ARRAYS:
+        if collector in collectors and base in bases and emitter in emitters:
+            return array
+    raise MeasurementError(f"an output stack device on {collector}, {base}, {emitter} fits no block or part of the vga")
+
+
 def block_of(path, nets):
     words = path.split(".")
     if len(words) < 3 or words[1] not in BLOCKS:
         raise MeasurementError(f"{path} is in no block")
     block = BLOCKS[words[1]]
-    return core_block(nets, ".".join(words[:2])) if block == "core" else block
+    if block == "core":
+        return core_block(nets)
+    if block == "output_stack":
+        array = stack_array(nets)
+        return "vga" if array in VGA_ARRAYS else array
+    return block
 
 
-def vga_part(path):
-    name = path.split(".")[-1]
-    for prefix, part in VGA_PARTS.items():
-        if name.startswith(prefix):
-            return part
-    raise MeasurementError(f"{path} is in no part of the vga")
+def vga_arrays(instances):
+    """{device path: schematic array} of the vga's devices."""
+    arrays = {}
+    for path, _, _, nets in instances:
+        if block_of(path, nets) == "vga":
+            arrays[path] = stack_array(nets)
+    return arrays
 
 
-def vga_ratio_error(areas):
-    """eps = (m - 1) / (m + 1) of the vga, m = (A_pp A_dn) / (A_pn A_dp) from the summed areas of each side.
+def vga_ratio_error(areas, arrays):
+    """eps = (m - 1) / (m + 1) of the vga, m = (A_pp A_dn) / (A_pn A_dp) from the summed areas of each array.
 
-    The pair device on the base INN (xqpp) mirrors the diode on INN (xqdn), so m is the error of the
+    The pair device on the base INN (qpp) mirrors the diode on INN (qdn), so m is the error of the
     cell's current ratio, and the cell's HD2 is about eps x / 2 at a modulation x.
     """
-    sums = {}
+    ratioed, sums = ("qdp", "qdn", "qpp", "qpn"), {}
     for path, area in areas.items():
-        words = path.split(".")
-        if len(words) > 2 and words[1] == "xvga":
-            group = re.match(r"(xq[dp][pn])\[", words[-1])
-            if group:
-                sums[group.group(1)] = sums.get(group.group(1), 0.0) + area
-    if sorted(sums) != ["xqdn", "xqdp", "xqpn", "xqpp"]:
-        raise MeasurementError(f"the vga's diodes and pair are not all there ({', '.join(sorted(sums)) or 'none'})")
-    ratio = sums["xqpp"] * sums["xqdn"] / (sums["xqpn"] * sums["xqdp"])
+        array = arrays.get(path)
+        if array in ratioed:
+            sums[array] = sums.get(array, 0.0) + area
+    missing = [array for array in ratioed if array not in sums]
+    if missing:
+        raise MeasurementError(f"the vga's diodes and pair are not all there (no {', '.join(missing)})")
+    ratio = sums["qpp"] * sums["qdn"] / (sums["qpn"] * sums["qdp"])
     return (ratio - 1) / (ratio + 1)
 
 
@@ -244,11 +278,11 @@ def replay_deck(deck_text, paths, own_draws=False):
     return "\n".join(before + show_lines(paths) + transient + after) + "\n"
 
 
-def block_areas(areas, blocks, block):
+def block_areas(areas, blocks, arrays, block):
     if block == "all":
         return dict(areas)
-    if block in VGA_PARTS.values():
-        chosen = {path: area for path, area in areas.items() if blocks[path] == "vga" and vga_part(path) == block}
+    if block in VGA_PARTS:
+        chosen = {path: area for path, area in areas.items() if VGA_ARRAYS.get(arrays.get(path)) == block}
     else:
         chosen = {path: area for path, area in areas.items() if blocks[path] == block}
     if not chosen:
@@ -319,9 +353,10 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
         for seed, sample in samples.items():
             instances, areas = probes[seed].result()
             blocks = {path: block_of(path, nets) for path, _, _, nets in instances}
+            arrays = vga_arrays(instances)
             counts = {block: list(blocks.values()).count(block) for block in sorted(set(blocks.values()))}
             try:
-                eps = vga_ratio_error(areas)
+                eps = vga_ratio_error(areas, arrays)
             except MeasurementError as error:
                 print(f"replay: seed {seed}: {error}", file=sys.stderr)
                 eps = None
@@ -329,7 +364,7 @@ def replay_seeds(run, corner, seeds, out, jobs, replayed=REPLAYED):
                             "vga_eps": eps})
             for block in replayed:
                 own_draws = block in (OWN_DRAWS, PASSIVES)
-                chosen = {} if block == PASSIVES else block_areas(areas, blocks, "all" if own_draws else block)
+                chosen = {} if block == PASSIVES else block_areas(areas, blocks, arrays, "all" if own_draws else block)
                 futures[(seed, block)] = pool.submit(replay_one, sample, out / f"seed_{seed}" / block, instances,
                                                      chosen, own_draws)
         for result in results:
@@ -412,11 +447,11 @@ def main(argv):
             figures = spread.seed_figures(arguments.run, arguments.corner)
             seeds = [seed for seed, _ in spread.worst_seeds(figures)]
         arguments.out.mkdir(parents=True, exist_ok=True)
-        replayed = REPLAYED[:-1] + (list(VGA_PARTS.values()) if arguments.vga_parts else []) + REPLAYED[-1:] + [OWN_DRAWS, PASSIVES]
+        replayed = REPLAYED[:-1] + (VGA_PARTS if arguments.vga_parts else []) + REPLAYED[-1:] + [OWN_DRAWS, PASSIVES]
         if arguments.blocks == "none":
             replayed = []
         elif arguments.blocks.split():
-            unknown = sorted(set(arguments.blocks.split()) - set(REPLAYED) - set(VGA_PARTS.values()) - {OWN_DRAWS, PASSIVES})
+            unknown = sorted(set(arguments.blocks.split()) - set(REPLAYED) - set(VGA_PARTS) - {OWN_DRAWS, PASSIVES})
             if unknown:
                 raise MeasurementError(f"no block {', '.join(unknown)}")
             replayed = arguments.blocks.split()
@@ -437,7 +472,7 @@ def main(argv):
     print("devices per block: " + ", ".join(f"{block} {count}" for block, count in sorted(results[0]["counts"].items())))
     status = 0
     for result in results:
-        status |= 0 if all(value is not None for value in result["hd2"].values()) else 1
+        status |= 0 if all(value is not None for value in result["hd2"].values()) and result["vga_eps"] is not None else 1
         if "all" in result["hd2"]:
             ok = reproduced(result)
             status |= 0 if ok else 1

@@ -22,12 +22,24 @@ def instances_of(texts):
     return replay.npn_instances(texts)
 
 
+STACK = {"x1": "qdp", "x2": "qdn", "x3": "qpp", "x4": "qpn", "x5": "qdp", "x6": "qpn", "x7": "qx", "x8": "qx",
+         "x9": "cascode", "x10": "cascode", "x11": "dummy"}
+
+
 # instances and blocks
 def test_instances_in_netlist_order(texts):
     paths = [path for path, _, _, _ in instances_of(texts)]
     assert paths == ["xdut.xin.xqp[1]", "xdut.xin.xqp[0]", "xdut.xin.xqn[1]", "xdut.xin.xqn[0]",
                      "xdut.xcore.x10", "xdut.xcore.x11", "xdut.xcore.x12", "xdut.xcore.x13", "xdut.xcore.x14",
-                     "xdut.xcore.x15", "xdut.xout.xqp[0]", "xdut.xout.xqn[0]"]
+                     "xdut.xcore.x15"] + [f"xdut.xstack.x{number}" for number in range(1, 12)] + \
+        ["xdut.xout.xqp[0]", "xdut.xout.xqn[0]"]
+
+
+def test_nets_as_on_the_device_line(texts):
+    nets = {path: nets for path, _, _, nets in instances_of(texts)}
+    assert nets["xdut.xcore.x10"] == ["midp", "inp", "xgm_ep", "gnd"]
+    assert nets["xdut.xstack.x10"] == ["outn", "xcascode_cascode_base", "loadn", "gnd"]
+    assert nets["xdut.xout.xqp[0]"] == ["vcc", "inp", "outp", "gnd"]
 
 
 def test_core_devices_split_by_their_nets(texts):
@@ -37,16 +49,40 @@ def test_core_devices_split_by_their_nets(texts):
     assert blocks["xdut.xin.xqn[0]"] == "ef_in" and blocks["xdut.xout.xqp[0]"] == "ef_out"
 
 
+def test_stack_devices_split_by_their_nets(texts):
+    instances = instances_of(texts)
+    blocks = {path: replay.block_of(path, nets) for path, _, _, nets in instances}
+    assert [blocks[f"xdut.xstack.{name}"] for name in STACK] == ["vga"] * 8 + ["cascode", "cascode", "dummy"]
+    assert replay.vga_arrays(instances) == {f"xdut.xstack.{name}": array for name, array in STACK.items()
+                                            if array.startswith("q")}
+
+
+@pytest.mark.parametrize("nets", [["loadp", "inn", "xvga_tail", "gnd"], ["loadn", "inp", "xvga_tail", "gnd"],
+                                  ["vcc", "vcc", "loadp", "gnd"], ["vcc", "inp", "inp", "gnd"],
+                                  ["outp", "xcascode_cascode_base", "outn", "gnd"], ["gnd", "gnd", "vcc", "gnd"]])
+def test_stack_device_that_fits_no_array_fails(nets):
+    with pytest.raises(MeasurementError, match="fits no block or part"):
+        replay.block_of("xdut.xstack.x99", nets)
+
+
 def test_unknown_core_device_or_block_fails():
     with pytest.raises(MeasurementError, match="fits no block"):
-        replay.block_of("xdut.xcore.x99", ["vcc", "xdut.xcore.other", "0", "0"])
+        replay.block_of("xdut.xcore.x99", ["vcc", "other", "gnd", "gnd"])
     with pytest.raises(MeasurementError, match="in no block"):
-        replay.block_of("xdut.xbias.xq1", ["vcc", "vcc", "0", "0"])
+        replay.block_of("xdut.xbias.xq1", ["vcc", "vcc", "gnd", "gnd"])
+    with pytest.raises(MeasurementError, match="in no block"):
+        replay.block_of("xdut.xvga.xqdp[0]", ["vcc", "vcc", "inp", "gnd"])
+
+
+def test_unknown_stack_device_fails_the_arrays(texts):
+    cells = texts[1].replace("X8 loadp INN xvga_dump GND", "X8 loadp INN xvga_dac GND")
+    with pytest.raises(MeasurementError, match="loadp, inn, xvga_dac fits no block"):
+        replay.vga_arrays(replay.npn_instances([texts[0], cells]))
 
 
 def test_subcircuit_instantiated_twice_fails(texts):
-    deck = texts[0].replace("xout corep coren OUTP OUTN VCC GND ef_out",
-                            "xout corep coren OUTP OUTN VCC GND ef_out\nxout2 corep coren OUTP OUTN VCC GND ef_out")
+    deck = texts[0].replace("xout rloadp rloadn OUTP OUTN VCC GND ef_out",
+                            "xout rloadp rloadn OUTP OUTN VCC GND ef_out\nxout2 rloadp rloadn OUTP OUTN VCC GND ef_out")
     with pytest.raises(MeasurementError, match="more than once"):
         replay.npn_instances([deck, texts[1]])
 
@@ -128,9 +164,12 @@ def test_replay_subcircuit_from_a_mismatch_library_fails(cases):
 
 def test_replay_cells_set_the_chosen_areas_and_one_elsewhere(texts):
     instances = instances_of(texts)
-    cells = replay.replay_cells(texts[1], instances, {"xdut.xcore.x10": 1.1234567, "xdut.xin.xqp[0]": 0.9})
+    cells = replay.replay_cells(texts[1], instances, {"xdut.xcore.x10": 1.1234567, "xdut.xin.xqp[0]": 0.9,
+                                                      "xdut.xstack.x3": 0.95})
     lines = cells.splitlines()
     assert "X10 midp INP xgm_ep GND npn13G2_area nx=1 qarea=1.12346" in lines
+    assert "X10 OUTN xcascode_cascode_base loadn GND npn13G2_area nx=1 qarea=1" in lines
+    assert "X3 loadn INN xvga_tail GND npn13G2_area nx=1 qarea=0.95" in lines
     assert "XQP[0] VCC INP OUTP GND npn13G2_area nx=1 qarea=0.9" in lines
     assert "XQP[1] VCC INP OUTP GND npn13G2_area nx=1 qarea=1" in lines
     assert "X16 xgm_ep xgm_en GND rppd l=1.85u w=2u" in lines
@@ -146,33 +185,53 @@ def test_replay_cells_without_a_device_line_fails(texts):
 def test_block_areas():
     areas = {"a": 1.1, "b": 0.9, "c": 1.05}
     blocks = {"a": "gm", "b": "vga", "c": "gm"}
-    assert replay.block_areas(areas, blocks, "gm") == {"a": 1.1, "c": 1.05}
-    assert replay.block_areas(areas, blocks, "all") == areas
+    assert replay.block_areas(areas, blocks, {"b": "qpp"}, "gm") == {"a": 1.1, "c": 1.05}
+    assert replay.block_areas(areas, blocks, {"b": "qpp"}, "all") == areas
     with pytest.raises(MeasurementError, match="no device"):
-        replay.block_areas(areas, blocks, "cascode")
+        replay.block_areas(areas, blocks, {"b": "qpp"}, "cascode")
 
 
-def test_vga_parts_by_instance_name():
-    assert [replay.vga_part(f"xdut.xvga.{name}") for name in ("xqdp[3]", "xqpn[0]", "xqxnp[1]")] == \
-        ["vga_diodes", "vga_pair", "vga_dump"]
-    with pytest.raises(MeasurementError, match="no part"):
-        replay.vga_part("xdut.xvga.xq9")
-    areas = {"xdut.xvga.xqdp[0]": 1.1, "xdut.xvga.xqpp[0]": 0.9, "xdut.xcore.x10": 1.2}
-    blocks = {"xdut.xvga.xqdp[0]": "vga", "xdut.xvga.xqpp[0]": "vga", "xdut.xcore.x10": "gm"}
-    assert replay.block_areas(areas, blocks, "vga_pair") == {"xdut.xvga.xqpp[0]": 0.9}
+def test_vga_parts_by_nets(texts):
+    instances = instances_of(texts)
+    areas = {path: 1.0 + index / 100 for index, (path, _, _, _) in enumerate(instances)}
+    blocks = {path: replay.block_of(path, nets) for path, _, _, nets in instances}
+    arrays = replay.vga_arrays(instances)
+    parts = {part: sorted(replay.block_areas(areas, blocks, arrays, part)) for part in replay.VGA_PARTS}
+    assert parts == {"vga_diodes": ["xdut.xstack.x1", "xdut.xstack.x2", "xdut.xstack.x5"],
+                     "vga_pair": ["xdut.xstack.x3", "xdut.xstack.x4", "xdut.xstack.x6"],
+                     "vga_dump": ["xdut.xstack.x7", "xdut.xstack.x8"]}
+    assert len(replay.block_areas(areas, blocks, arrays, "vga")) == 8
+    with pytest.raises(MeasurementError, match="no device in block vga_dump"):
+        replay.block_areas(areas, blocks, {path: array for path, array in arrays.items() if array != "qx"}, "vga_dump")
 
 
-@pytest.mark.parametrize("group, eps", [("xqpp", 0.1 / 2.1), ("xqdn", 0.1 / 2.1), ("xqpn", -0.1 / 2.1), ("xqdp", -0.1 / 2.1)])
-def test_vga_ratio_error_known_answer_and_sign(group, eps):
-    areas = {f"xdut.xvga.{name}[{index}]": 1.0 for name in ("xqdp", "xqdn", "xqpp", "xqpn") for index in range(2)}
-    areas |= {f"xdut.xvga.{group}[{index}]": 1.1 for index in range(2)}
-    areas["xdut.xvga.xqxpp[0]"] = 1.3
-    assert replay.vga_ratio_error(areas) == pytest.approx(eps, rel=1e-9)
+def ratio_case(**sides):
+    """Areas and arrays of a vga with two devices per array, the dump and the cascode far off area 1."""
+    areas, arrays = {"xdut.xstack.x90": 1.3, "xdut.xstack.x91": 0.7}, {"xdut.xstack.x90": "qx"}
+    for array in ("qdp", "qdn", "qpp", "qpn"):
+        for index, area in enumerate(sides.get(array, (1.0, 1.0))):
+            areas[f"xdut.xstack.{array}{index}"] = area
+            arrays[f"xdut.xstack.{array}{index}"] = array
+    return areas, arrays
 
 
-def test_vga_ratio_error_without_the_pair_fails():
-    with pytest.raises(MeasurementError, match="not all there"):
-        replay.vga_ratio_error({"xdut.xvga.xqdp[0]": 1.0, "xdut.xvga.xqdn[0]": 1.0, "xdut.xcore.x10": 1.0})
+@pytest.mark.parametrize("array, eps", [("qpp", 0.1 / 2.1), ("qdn", 0.1 / 2.1), ("qpn", -0.1 / 2.1), ("qdp", -0.1 / 2.1)])
+def test_vga_ratio_error_known_answer_and_sign(array, eps):
+    assert replay.vga_ratio_error(*ratio_case(**{array: (1.1, 1.1)})) == pytest.approx(eps, rel=1e-9)
+
+
+@pytest.mark.parametrize("pair_inn, pair_inp, eps", [((1.2, 1.0), (0.9, 0.9), 0.1), ((0.9, 0.9), (1.2, 1.0), -0.1)])
+def test_vga_ratio_error_from_unequal_areas_in_both_orders(pair_inn, pair_inp, eps):
+    # m = 2.2 / 1.8, so eps = 0.4 / 4 exactly, and the sign follows the side with the larger pair
+    assert replay.vga_ratio_error(*ratio_case(qpp=pair_inn, qpn=pair_inp)) == pytest.approx(eps, rel=1e-9)
+
+
+@pytest.mark.parametrize("array", ["qdp", "qdn", "qpp", "qpn"])
+def test_vga_ratio_error_without_an_array_fails(array):
+    areas, arrays = ratio_case()
+    arrays = {path: name for path, name in arrays.items() if name != array}
+    with pytest.raises(MeasurementError, match=f"not all there \\(no {array}\\)"):
+        replay.vga_ratio_error(areas, arrays)
 
 
 # figures
