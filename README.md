@@ -11,9 +11,14 @@ into a voltage.
  INP/INN      ef_in        gm            gain_fixed      vga             cascode          ef_out           OUTP/OUTN
  200 ohm ---> follower --> degenerated -> diodes + pair -> diodes + pair -> common base --> R_L            --> quantiser
  (AC coupled) V->V         pair V->I      I->I, N1 = 2    I->I, N2(code)  + bleed, I->I    + follower I->V  hv PMOS pair, 2 x 200 fF
-                           \________ core ______________/        ^ DAC 8 mA, G2..G0
+                           \__ core (drawn) ____________/ \__ output_stack (drawn) ________/
+                                                                 ^ DAC 8 mA, G2..G0
  IREF 200 uA --> bias --> one 100 uA reference per block, VCM_IN = VCC - 0.1 V
 ```
+
+Two cells are drawn in Magic and simulated extracted (capacitance only) in every chain testbench: the
+core (gm and gain_fixed with their mirrors) and the output stack (the vga with its DAC, and the cascode
+with its bleed). bias, ef_in and ef_out are still schematics with estimated wire loads.
 
 emblin has no logic. The gain pins drive the DAC switches through inverters, so the chain has no OpenROAD
 flow and no logic fault, and the specification's rows judge it on transistors.
