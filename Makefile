@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 CELLS := bias ef_in gm gain_fixed core dac vga cascode output_stack ef_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BLOCKS := bias ef_in vga cascode ef_out
+BLOCKS := bias ef_in core vga cascode ef_out
 BLOCK_NETLISTS := $(BLOCKS:%=build/blocks/%.spice)
 BENCHES := ac codes hd noise power vce stability function startup
 CONFIGS := $(wildcard signoff/*.toml)
@@ -33,9 +33,9 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc
 	cd build/xschem && { $(XSCHEM) -o $(CURDIR)/build/xschem $(CURDIR)/$< || true; }
 	@grep -q "^\*\*\.subckt $* " $@ && ! grep -q "IS MISSING" $@ || { echo "netlist of $< is missing or incomplete"; exit 1; }
 
-# The core's own configuration lists the core alone, so the testbench includes the other blocks as
-# plain subcircuits. xschem comments out a netlist's own .subckt and .ends lines, which are restored here,
-# and its closing .end goes.
+# The configurations of the core and of the output stack each list their own cell alone, so their
+# testbenches include the other blocks as plain subcircuits. xschem comments out a netlist's own .subckt
+# and .ends lines, which are restored here, and its closing .end goes.
 build/blocks/%.spice: build/xschem/%.spice
 	@mkdir -p build/blocks
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
@@ -53,22 +53,23 @@ pytest: setup
 signoff: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# The core layout. Magic's exit code says nothing about errors in the script, so the GDS is
+# The drawn cells. Magic's exit code says nothing about errors in the script, so the GDS is
 # removed first and must exist afterwards.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := core output_stack
 
-layout: build/layout/core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	  test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1; \
+	  test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout-png: build/layout/core.gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
+layout-png: $(LAYOUTS:%=build/layout/%.gds)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/layout_png.py $(LAYOUTS)
 
 pending:
 	@echo "open items (signoff/pending):"

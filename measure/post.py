@@ -72,6 +72,9 @@ def noise(folder):
     return {"nf_db": worst, "nf_worst_code": code} | {f"nf_code{index}_db": value for index, value in enumerate(figures)}
 
 
+STACK = "xdut.xstack"
+
+
 def _terminals(folder):
     texts = netlist.read_texts(folder / "run.sp", folder / "cells.spice")
     return netlist.npn_terminals(texts, "xdut")
@@ -125,6 +128,14 @@ def _node(plot, name):
     raise MeasurementError(f"node {name} is not in plot '{plot.name}'")
 
 
+def _stack_node(plot, name):
+    """A net inside the output stack, by its schematic path or by the extracted cell's flat name."""
+    for path in (f"{STACK}.{name}", f"{STACK}.{name.replace('.', '_')}"):
+        if path in plot or f"v({path})" in plot:
+            return _node(plot, path)
+    raise MeasurementError(f"net {name} of the output stack is not in plot '{plot.name}'")
+
+
 def tone_amplitudes(plot, signal, end=None, cycles=16):
     return harmonics.harmonics(np.real(plot.scale), np.real(signal), TONE, cycles, end=end)
 
@@ -139,7 +150,7 @@ def hd(folder):
                "output_mvpp": 2 * level * 1e3}
     figures["vce_max_v"] = largest_vce([plot], _terminals(folder))
     figures["vcb_min_v"] = smallest_vcb([plot], _junctions(folder))
-    figures["bleed_vsd_min_v"] = float(min(np.min(_node(plot, f"xdut.xcascode.bleed_source_{side}") - _node(plot, f"xdut.load{side}"))
+    figures["bleed_vsd_min_v"] = float(min(np.min(_stack_node(plot, f"xcascode.bleed_source_{side}") - _stack_node(plot, f"load{side}"))
                                            for side in ("p", "n")))
     # all node voltages over 16 cycles come to about 50 MB a run, so the file goes once it is read
     (folder / "hd.raw").unlink()
@@ -197,6 +208,67 @@ def core(folder):
                 "chain_hd3_dbc": harmonics.distortion_dbc(output_tones, 3),
                 "rest_hd3_dbc": 20 * np.log10(max(abs(rest_third), 1e-30) / level),
                 "current_ma": abs(current_tones[0]) * 1e3, "output_mvpp": 2 * level * 1e3}
+    return figures
+
+
+STACK_INPUTS = ("i(vprobe_inp)", "i(vprobe_inn)")
+STACK_OUTPUTS = ("i(vprobe_outp)", "i(vprobe_outn)")
+
+
+def stack_parts(plot):
+    """The chain split at the stack's probes: the front (source EMF to the stack's input current, in S), the
+    stack (output current over input current) and the back (OUTP - OUTN over the output current, in ohm)."""
+    current_in, current_out = differential(plot, *STACK_INPUTS), differential(plot, *STACK_OUTPUTS)
+    if not np.all(np.abs(current_in) > 0) or not np.all(np.abs(current_out) > 0):
+        raise MeasurementError(f"a probe current is zero in plot '{plot.name}'")
+    return current_in, current_out / current_in, differential(plot) / current_out
+
+
+def output_stack(folder):
+    # the eight codes: the stack's own gain and delay, and the front and back together
+    gains, delays, rest_gains, rest_delays = [], [], [], []
+    for plot in plots_named(folder / "stack_codes.raw", "AC", 8):
+        front, stack, back = stack_parts(plot)
+        gains.append(20 * np.log10(abs(at_frequency(plot.scale, stack))))
+        delays.append(group_delay(plot.scale, stack) * 1e12)
+        rest_gains.append(20 * np.log10(abs(at_frequency(plot.scale, front * back))))
+        rest_delays.append(group_delay(plot.scale, front * back) * 1e12)
+    worst_delay, worst_code = picks.largest(delays)
+    figures = {"min_step_db": picks.min_step_db(gains), "span_db": picks.span_db(gains), "delay_ps": worst_delay,
+               "delay_worst_code": worst_code, "rest_step_db": picks.largest_change_db(rest_gains),
+               "rest_delay_max_ps": picks.largest(rest_delays)[0],
+               "chain_min_step_db": picks.min_step_db(np.add(gains, rest_gains)),
+               "chain_delay_max_ps": picks.largest(np.add(delays, rest_delays))[0]}
+    figures |= {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+    figures |= {f"delay_code{code}_ps": delay for code, delay in enumerate(delays)}
+
+    # top code: the sweep, then the tone and its harmonics
+    sweep, tone = plots_named(folder / "stack_ac.raw", "AC", 2)
+    figures["bandwidth_ghz"] = bandwidth(sweep.scale, stack_parts(sweep)[1]) / 1e9
+    if len(tone.scale) != 3 or not np.allclose(np.real(tone.scale), TONE * np.arange(1, 4)):
+        raise MeasurementError("the tone plot is not at 1.6, 3.2 and 4.8 GHz")
+    front, stack, back = stack_parts(tone)
+    figures |= {"gain_db": 20 * np.log10(abs(stack[0])), "front_gain_dbms": 20 * np.log10(abs(front[0]) * 1e3),
+                "back_gain_dbkohm": 20 * np.log10(abs(back[0]) / 1e3), "chain_gain_db": 20 * np.log10(abs(differential(tone)[0])),
+                "carry_db": 20 * np.log10(abs(back[2] / back[0]))}
+
+    plot = rawfile.read_plot(folder / "stack_tran.raw", "Transient")
+    input_tones = tone_amplitudes(plot, differential(plot, *STACK_INPUTS))
+    output_tones = tone_amplitudes(plot, differential(plot, *STACK_OUTPUTS))
+    chain_tones = tone_amplitudes(plot, differential(plot))
+    level = abs(chain_tones[0])
+    if abs(level / OUTPUT_PEAK - 1) > 0.02:
+        raise MeasurementError(f"output fundamental {2 * level * 1e3:.1f} mVpp is not within 2 % of 400 mVpp")
+
+    # third harmonics made inside the stack and inside the back, with what each is handed taken out
+    own_third = output_tones[2] - input_tones[2] * stack[2]
+    back_third = chain_tones[2] - output_tones[2] * back[2]
+    figures |= {"hd3_dbc": harmonics.distortion_dbc(output_tones, 3),
+                "own_hd3_dbc": 20 * np.log10(max(abs(own_third), 1e-30) / abs(output_tones[0])),
+                "front_hd3_dbc": harmonics.distortion_dbc(input_tones, 3),
+                "back_hd3_dbc": 20 * np.log10(max(abs(back_third), 1e-30) / level),
+                "chain_hd3_dbc": harmonics.distortion_dbc(chain_tones, 3),
+                "current_ma": abs(output_tones[0]) * 1e3, "output_mvpp": 2 * level * 1e3}
     return figures
 
 
@@ -333,7 +405,7 @@ def hd_levels(folder):
 
 
 BENCHES = {"codes": codes, "noise": noise, "hd": hd, "core": core, "vce": vce, "function": function, "stability": stability,
-           "startup": startup, "hd_levels": hd_levels}
+           "startup": startup, "hd_levels": hd_levels, "output_stack": output_stack}
 
 
 def main(argv):
