@@ -25,42 +25,44 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 
 ## Results
 
-The core (gm and gain_fixed with their mirrors) is drawn, and every chain testbench simulates its extracted
-layout (capacitance only) inside the schematic chain. The other blocks are schematics with estimated wire
-loads. The chain figures below come from `signoff sim signoff/emblin.toml ac codes hd noise power vce
-stability function startup --corner tt,slow,fast,cold_high --samples 0 -j 2` and from the 20 seeds at tt of
-`signoff sim signoff/emblin.toml hd --corner tt --samples 20` on commit c5e5a2e (runs build/runs/locked and
-build/runs/tt20, doc/records.md). The circuits are unchanged since. The limits are the specification's.
+Every chain testbench simulates both drawn cells extracted (capacitance only) inside the schematic chain.
+The chain figures below come from the CI run of commit d5855da (`.ci/run` on a fresh clone, `signoff run
+signoff/emblin.toml`, SIGNOFF PASS), whose four locked corners and 20 mismatch seeds at tt are the
+specification's. The figures before the output stack was drawn (commit c5e5a2e) are in doc/records.md.
+The limits are the specification's.
 
 | figure | tt | worst corner | limit | netlist |
 |---|---|---|---|---|
-| differential gain at 1.6 GHz, top code | 23.50 dB | 24.30 dB slow, 22.38 dB fast | 20 to 26 dB | extracted core |
-| gain span over the eight codes | 5.72 dB | 5.34 dB cold_high | at least 3 dB | extracted core |
-| smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0 dB, monotonic | extracted core |
-| HD3 at 400 mVpp out, top code | -69.4 dBc | -66.0 dBc fast | at most -60 dBc (-70 dBc stretch at tt) | extracted core |
-| HD2 over 20 mismatch seeds (tt) | -52.6 dBc worst, -62.6 dBc median | | at most -50 dBc | extracted core |
-| group delay at 1.6 GHz, worst code | 58.2 ps | 65.4 ps slow | at most 120 ps | extracted core |
-| noise figure, 200 ohm source at 290 K, worst code | 9.41 dB | 9.82 dB fast | at most 12 dB | extracted core |
-| supply power, top code | 69.1 mW | | at most 90 mW | extracted core |
-| largest npn13G2 Vce | 1.20 V | 1.26 V slow | at most 1.5 V | extracted core |
-| DM gain peaking, codes 0 and 7 | 0.24 dB | 0.30 dB slow | at most 1 dB | extracted core |
-| CM gain, input pins to output pins | -11.7 dB | -11.0 dB fast | at most 1 dB | extracted core |
-| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.85 / 1.18 ohm | 4.85 / 1.18 ohm slow | above 0 | extracted core, gm to gain_fixed on the schematic cells |
-| gain from a supply ramp, transient FFT | 23.45 dB, all 7 code steps rise | 22.31 dB fast | 20 to 26 dB, 7 steps | extracted core |
+| differential gain at 1.6 GHz, top code | 23.45 dB | 24.25 dB slow, 22.34 dB fast | 20 to 26 dB | both cells extracted |
+| gain span over the eight codes | 5.73 dB | 5.34 dB cold_high | at least 3 dB | both cells extracted |
+| smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0 dB, monotonic | both cells extracted |
+| HD3 at 400 mVpp out, top code | -68.9 dBc | -65.4 dBc fast | at most -60 dBc (-70 dBc stretch at tt) | both cells extracted |
+| HD2 over 20 mismatch seeds (tt) | -57.7 dBc worst, -62.8 dBc median | | at most -50 dBc | both cells extracted |
+| group delay at 1.6 GHz, worst code | 60.8 ps | 68.0 ps slow | at most 120 ps | both cells extracted |
+| noise figure, 200 ohm source at 290 K, worst code | 9.42 dB | 9.83 dB fast | at most 12 dB | both cells extracted |
+| supply power, top code | 69.0 mW | | at most 90 mW | both cells extracted |
+| largest npn13G2 Vce | 1.20 V | 1.26 V slow | at most 1.5 V | both cells extracted |
+| DM gain peaking, codes 0 and 7 | 0.14 dB | 0.22 dB slow | at most 1 dB | both cells extracted |
+| CM gain, input pins to output pins | -10.5 dB | -10.0 dB fast | at most 1 dB | both cells extracted |
+| lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.86 / 1.18 ohm | 4.86 / 1.18 ohm slow | above 0 | both cells extracted, gm to gain_fixed and vga to cascode on schematic copies |
+| gain from a supply ramp, transient FFT | 23.44 dB, all 7 code steps rise | 22.29 dB fast | 20 to 26 dB, 7 steps | both cells extracted |
 
-The output stack leaves 1.98 mA of the vga's 4 mA a side in the cascode, as much as the vga pair's and the
-cascode's base-collector voltage allows at -0.43 V (notes "Output stack, attempt 3"). That took HD3 from
--67.0 to -69.4 dBc at tt and from -63.9 to -66.0 dBc at fast. The stretch target of -70 dBc at tt is missed
-by 0.6 dB after three recorded attempts, because the chain at tt is now held by gm's term inside the drawn
-core. Over the eight corners of `make crossings` the gain keeps at least 1.63 dB to either limit and HD3 is
--65.2 dBc at worst (fast_low). HD2 over 100 seeds at fast has an rms of -60.3 dBc against the project's
--62 dBc target, and every seed of every corner run meets -50 dBc; the open part is in signoff/pending.
+The drawn output stack puts 55.5 fF a side of wiring on the cascode emitter node, against the 25 fF that
+the schematic estimated, so HD3 lost about 0.5 dB: -69.4 to -68.9 dBc at tt, -66.0 to -65.4 dBc at fast
+and -65.2 to -64.7 dBc at fast_low (`signoff sim benches/crossings.toml hd --corner tt,fast,fast_low` on
+the layout of commit 5ddb98f, whose extracted netlist equals that of d5855da). One recorded layout
+attempt took that wiring down from 58.7 fF (notes "output stack layout: wiring capacitance of the cascode
+emitter node"). The stretch target of -70 dBc at tt and the output stack's -65 dBc target at fast_low stay
+open in signoff/pending. Over the four crossing corners (`signoff sim benches/crossings.toml codes` on the
+same layout) the gain runs from 22.25 dB (fast_low) to 24.33 dB (slow_high), 1.67 dB from the top limit.
+The extracted netlists order the npn13G2 instances anew, so the 20 seeds at tt are new draws, and their
+worst of -57.7 dBc is not a before-and-after comparison. The spread over 100 seeds at fast has not been run
+with both cells drawn.
 
-The core is also judged on its own by signoff/core.toml (`signoff run signoff/core.toml -j 2` on commit
-e151583, run build/runs/main/corefull, SIGNOFF PASS): DRC and LVS clean, and four rows from the core
-testbench, which drives the extracted core through ef_in from the 200 ohm source and loads it with the
-vga and the rest of the schematic chain. Its limits were derived from the chain rows before the core was
-drawn (doc/core_limits.md).
+The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit d5855da):
+DRC and LVS clean, and four rows from the core testbench, which drives the extracted core through ef_in
+from the 200 ohm source and loads it with the schematic vga and the rest of the schematic chain. Its
+limits were derived from the chain rows before the core was drawn (doc/core_limits.md).
 
 | core figure, extracted | tt | worst corner | limit |
 |---|---|---|---|
@@ -70,18 +72,33 @@ drawn (doc/core_limits.md).
 | HD3 of the core's output current at the chain's 400 mVpp level | -70.9 dBc | -69.0 dBc fast | at most -65.2 dBc |
 | area | 21547 um2 (116.4 x 185.0 um) | | |
 
+The output stack is judged on its own by signoff/output_stack.toml (SIGNOFF PASS in the same CI run): DRC
+and LVS clean, its layout fault caught, and six rows from its testbench, which drives the extracted stack
+from the schematic ef_in and core and loads it with the schematic ef_out and the quantiser. Its limits
+were derived from the chain rows before any extracted figure of the stack existed (doc/output_stack_limits.md).
+
+| output stack figure, extracted | tt | worst corner | limit |
+|---|---|---|---|
+| current gain from the core's output to the R_L node at 1.6 GHz, top code | 1.63 dB | 1.73 dB slow, 1.46 dB fast | -0.8 to 3.5 dB |
+| its -3 dB bandwidth | 16.1 GHz | 14.9 GHz slow | at least 3.1 GHz |
+| its group delay at 1.6 GHz, worst code | 14.3 ps | 15.6 ps slow | at most 73.9 ps |
+| its span over the eight codes | 5.73 dB | 5.34 dB cold_high | at least 3.01 dB |
+| its smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0.01 dB |
+| HD3 of its output current at the chain's 400 mVpp level | -67.9 dBc | -65.3 dBc fast | at most -63.2 dBc |
+| area | 26524 um2 (245.8 x 107.9 um) | | |
+
 Unlocked figures of the vce and startup testbenches, at every corner, and the seed sweeps at slow,
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench in the CI run of commit 9f249b0, and every transistor figure beside them is the chain with the
-drawn core.
+its testbench in the CI run of commit d5855da, and every transistor figure beside them is the chain with
+both cells drawn.
 
 | model figure | tt | worst corner | limit |
 |---|---|---|---|
-| the model's HD3 less the transistor chain's, magnitude | 1.00 dB | | at most 3 dB, at tt |
-| the model's chain HD3 at 400 mVpp out, top code | -70.4 dBc | -67.0 dBc fast | at most -60 dBc |
-| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -73.4 dBc | -69.9 dBc fast | at most -65 dBc (stretch) |
+| the model's HD3 less the transistor chain's, magnitude | 0.08 dB | | at most 3 dB, at tt |
+| the model's chain HD3 at 400 mVpp out, top code | -69.0 dBc | -65.8 dBc fast | at most -60 dBc |
+| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -71.8 dBc | -68.7 dBc fast | at most -65 dBc (stretch) |
 
 The datasheet (doc/datasheet.md) gives the gain and noise figure of every code, HD3 against output level,
 the group delay, the power and the area at the four corners, each marked model, schematic or extracted.
@@ -265,13 +282,15 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 | `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (benches/replay.py), with `RUN`, `CORNER` and `SEEDS` |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 9f249b0 with
-an empty HOME it took 33 min 36 s on this machine's 8 cores: pytest (180 cases), then `signoff run` on
-signoff/core.toml (SIGNOFF PASS, the layout fault caught) and on signoff/emblin.toml (SIGNOFF PASS, all 17
-rows met at every corner, the DAC and the model faults caught), then the open items. Two other simulation
-runs shared the machine during that run, and the chain's spec group took 1389 s against 539 s in the run
-of commit 6fcf2b7, so the time without them is shorter. The model testbench takes about 5 CPU minutes a
-corner (8.5 at cold_high), and its fault reruns it at every corner.
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit d5855da with
+an empty HOME it took 48 min 56 s on this machine's 8 cores: pytest (201 cases), then `signoff run` on
+signoff/core.toml (SIGNOFF PASS, the layout fault caught), on signoff/emblin.toml (SIGNOFF PASS, all 17
+rows met at every corner, the DAC and the model faults caught; the spec group took 1991 s and the faults
+520 s) and on signoff/output_stack.toml (SIGNOFF PASS, DRC and LVS clean, its six rows met, its layout
+fault caught), then the open items. Up to two other ngspice runs (an area replay) shared the machine for part of that
+run. The chain's testbenches became slower with the drawn output stack in them (the spec group took 539 s
+on commit 6fcf2b7), and the project's target of 30 minutes is missed, an open item (notes "CI time with the
+drawn output stack").
 
 ## Tools
 

@@ -115,3 +115,10 @@ the vga's term must reach -67.3 dBc rms, 6.3 dB below today.
 
 With the offset terms 3 dB lower, twice the vga's instances would just reach -62 dBc rms. Each change must
 be compared on the same areas, with the replay of these three seeds and with the eps of all 100 seeds.
+
+## Since the output stack was drawn
+
+The chain now holds 214 npn13G2, because the drawn output stack adds 8 dummies. Its devices carry only
+numbers in the extracted netlist, so the replay sorts them by their nets into the vga's diodes on INP and
+INN, its pair on base INN and INP, the dump quad, the cascode and the dummies, as it does for the core.
+The runs above are on the schematic output stack.
