@@ -27,6 +27,12 @@ of `signoff sim`:
 The plots are drawn from the same two folders by doc/plots.py. The sign-off of every locked row is the
 README's, under Results, and the runs here do not replace it.
 
+Since that run the output stack (the vga with its DAC, and the cascode with its bleed) is drawn too, and
+every chain testbench simulates it extracted. The figures of this datasheet are still those of commit
+a23abbd, with the output stack a schematic, and `make datasheet` has not been run again. With both cells
+drawn, HD3 at 400 mVpp is 0.5 to 0.6 dB higher at every corner (-68.9 dBc at tt, -65.4 dBc at fast) and
+the gain 0.05 dB lower; the README's Results and the records give the figures with both cells drawn.
+
 ## Ports
 
 | pin | type | function |
@@ -191,9 +197,10 @@ The specification limits the power to 90 mW at tt.
 | part | area | source |
 |---|---|---|
 | core (gm and gain_fixed with their mirrors) | 21547 um2, 116.4 x 185.0 um | extracted: the bounding box of build/layout/core.gds from `make layout` on commit 32895d5, read with KLayout |
+| output stack (vga with its DAC, cascode with its bleed) | 26524 um2, 245.8 x 107.9 um | drawn: output_stack.area_um2 of the lvs check in the CI run of commit d5855da |
 | whole chain | about 78000 um2 (0.08 mm2) | schematic, an estimate |
 
-Only the core is drawn, so the chain's area is estimated from the schematics. Each device was given a
+The chain's area is still estimated from the schematics, because only the core and the output stack are drawn. Each device was given a
 footprint: 6.7 x 7.11 um for an npn13G2 (the kit's cell), (W/ng + 1 um) x (ng (L + 0.7 um) + 0.7 um) for a
 MOS device, (W + 0.4 um) x (L + 2 um) for an rppd resistor and (W + 1.2 um) x (L + 1.2 um) for a cap_cmim
 capacitor. In the core, the drawn area is 2.98 times the footprints of its devices other than the
