@@ -6,6 +6,7 @@ vcc vcc 0 dc {vdd}
 .include include/chain.inc
 
 .control
+set num_threads=1
 ac dec 50 10meg 20g
 
 * gain from the differential source EMF (1 V) to OUTP - OUTN

@@ -38,6 +38,7 @@ xwire_outn outn 0 cparasitic C=10f
 
 * the post step expects exactly this order: the sweep, the tone and its harmonics, then the transient
 .control
+set num_threads=1
 save i(vprobe_corep) i(vprobe_coren) v(outp) v(outn)
 set appendwrite
 ac dec 100 10meg 100g

@@ -26,6 +26,7 @@ rcode1 code1 g1 1k
 rcode0 code0 g0 1k
 
 .control
+set num_threads=1
 * 64 points a cycle are enough for the fundamental
 tran 9.765625p 190n 0 9.765625p
 write function.raw v(outp) v(outn) v(srcp) v(srcn) v(vcc) v(g2) v(g1) v(g0)

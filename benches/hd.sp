@@ -7,6 +7,7 @@ vcc vcc 0 dc {vdd}
 .options reltol=1e-5 method=gear
 
 .control
+set num_threads=1
 * input level from the small-signal gain, for 0.2 V peak differential out
 ac lin 1 1.6g 1.6g
 let amplitude = 0.2 / mag(v(outp) - v(outn))

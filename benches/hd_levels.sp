@@ -8,6 +8,7 @@ vcc vcc 0 dc {vdd}
 .save v(outp) v(outn)
 
 .control
+set num_threads=1
 set appendwrite
 
 * output levels in V peak-to-peak differential; the post step reads this line back

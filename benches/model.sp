@@ -51,6 +51,7 @@ xwire_outn outn 0 cparasitic C=10f
 .options reltol=1e-5 method=gear
 
 .control
+set num_threads=1
 set appendwrite
 listing e > model_devices.txt
 

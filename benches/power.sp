@@ -7,6 +7,7 @@ vcc vcc 0 dc {vdd}
 
 * the reference current is drawn from VCC through the bias block, so VCC carries all of it
 .control
+set num_threads=1
 tran 10p 6n
 meas tran supply_current avg i(vcc) from=3n to=6n
 meas tran supply_volts avg v(vcc) from=3n to=6n

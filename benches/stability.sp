@@ -81,6 +81,7 @@ xwire_outn_split outn_split 0 cparasitic C=10f
 * the post step expects exactly this order: for code 0 then 7, the DM gain, the CM gain,
 * then DM and CM for probes 1 to 7
 .control
+set num_threads=1
 set appendwrite
 foreach setting 0 7
   alterparam code = $setting

@@ -21,6 +21,7 @@ rcode0 vcc g0 1k
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 tran 2n 3u 0 5n
 write startup.raw
 .endc

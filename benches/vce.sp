@@ -6,6 +6,7 @@ vcc vcc 0 dc {vdd}
 .include include/chain.inc
 
 .control
+set num_threads=1
 set appendwrite
 let index = 0
 while index < 8
