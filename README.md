@@ -289,8 +289,9 @@ rows met at every corner, the DAC and the model faults caught; the spec group to
 520 s) and on signoff/output_stack.toml (SIGNOFF PASS, DRC and LVS clean, its six rows met, its layout
 fault caught), then the open items. Up to two other ngspice runs (an area replay) shared the machine for part of that
 run. The chain's testbenches became slower with the drawn output stack in them (the spec group took 539 s
-on commit 6fcf2b7), and the project's target of 30 minutes is missed, an open item (notes "CI time with the
-drawn output stack").
+on commit 6fcf2b7), and the project's target of 30 minutes is missed, an open item (notes "Chain: CI time
+with the drawn output stack"). Since then every deck runs ngspice on one thread, which cut the CPU time of
+one hd run by a third. A clean-clone run after that change has not finished at the time of writing.
 
 ## Tools
 

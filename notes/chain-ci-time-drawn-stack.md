@@ -16,16 +16,22 @@ the 30 minutes we allow. Every row passed. The chain's spec group took 1991 s, a
 
 ## Cause
 
-Not settled. The extracted output stack brings 276 MOS fingers (each DAC source of 80/2 um is eight
-lines of 10 um, each bleed twenty) and 280 wiring capacitors into every chain netlist, where the schematic
-had about 60 MOS instances. Merging the parallel fingers back into one instance each (491 to 309 kit
-devices in the whole chain) made the hd testbench at tt only 16 % faster: 124 s against 104 s wall time,
-from the deck and cells of that CI run, run by hand with ngspice (both runs side by side). So the finger
-count is not the whole cause.
+Two things add up. Every chain deck left ngspice at its default of two threads a run, so eight runs side by
+side asked for sixteen threads on eight cores. The hd deck of that CI run at tt, run by hand, took 180 s of
+wall time and 349 s of CPU time with two threads, and 227 s of both with `set num_threads=1`: one thread
+saves about a third of the CPU time, which is what CI runs short of. Only the output stack's own deck set
+one thread before.
 
-## Next steps
+The extracted output stack also makes each run slower. It brings 276 MOS fingers (each DAC source of
+80/2 um is eight lines of 10 um, each bleed twenty) and 280 wiring capacitors into every chain netlist. The
+same hd deck took 154 s with the extracted stack, 154 s with its wiring capacitors removed and 118 s with
+the schematic stack (three runs side by side), and merging the parallel fingers back into one instance
+each made it 16 % faster (124 s against 104 s, two runs side by side). So the fingers cost some time and the
+capacitors none.
 
-Find where the time goes (time step count against the schematic stack, the operating point at each code
-in the function testbench) before changing any testbench, and keep every row, seed and corner as it is.
-Start the longest testbench (model) first if signoff runs testbenches in the order listed. Until then
-the CI time stays an open item in signoff/pending.
+## Fix
+
+Every testbench deck now sets `num_threads=1` in its control block, which the project's rules for ngspice
+ask for anyway. The figures do not move (the codes testbench at tt gave the CI run's span, smallest step
+and group delay to the last printed digit). Whether CI then keeps within 30 minutes is for the next clean-
+clone run to show, and merging the fingers is the next step if it does not.
