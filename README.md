@@ -291,7 +291,8 @@ fault caught), then the open items. Up to two other ngspice runs (an area replay
 run. The chain's testbenches became slower with the drawn output stack in them (the spec group took 539 s
 on commit 6fcf2b7), and the project's target of 30 minutes is missed, an open item (notes "Chain: CI time
 with the drawn output stack"). Since then every deck runs ngspice on one thread, which cut the CPU time of
-one hd run by a third. A clean-clone run after that change has not finished at the time of writing.
+one hd run by a third, but the clean-clone run of commit 1efd29f still took 46 min 33 s (every configuration
+SIGNOFF PASS), so the target stays open.
 
 ## Tools
 

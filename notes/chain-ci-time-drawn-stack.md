@@ -33,5 +33,5 @@ capacitors none.
 
 Every testbench deck now sets `num_threads=1` in its control block, which the project's rules for ngspice
 ask for anyway. The figures do not move (the codes testbench at tt gave the CI run's span, smallest step
-and group delay to the last printed digit). Whether CI then keeps within 30 minutes is for the next clean-
-clone run to show, and merging the fingers is the next step if it does not.
+and group delay to the last printed digit). The clean-clone run of commit 1efd29f then took 46 min 33 s (spec group 1793 s), only 5 % less, so
+the cause is still open and merging the fingers is the next step.
