@@ -123,8 +123,8 @@ proc diode {x y dir} {
     collector $x $y $dir
 }
 
-set bleed [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.11 l 0.25 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
-set bleedref [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.1 l 0.25 nf 2 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0]
+set bleed [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.11 l 0.25 nf 2 viagate 0 viasrc 0 viadrn 0]
+set bleedref [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.1 l 0.25 nf 2 viagate 0 viasrc 0 viadrn 0]
 foreach {key w l} {source 8 4.401  sourceref 1 5.56  level 1 3.58  cascode 2 5.324} {
     set res($key) [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
     set resl($key) $l
@@ -148,90 +148,47 @@ set prow1 [concat D $half PP PN NP NN $half D]
 set prow2 [concat D $half PN PP NN NP $half D]
 set drow [concat D D D $half $half D D D]
 
-# The upper half of the cell is placed from y1 and the lower half from y2. The channel between
-# the pair rows holds only the two LOAD buses.
+set y1 7.0
 set y2 -7.0
-set y1 [expr {$y2 + 8.6}]
-set yc [expr {($y1 + $y2) / 2.0}]
-set yd1 [expr {$y1 + 10.5}]
-set yd2 [expr {$y2 - 10.5}]
-
-# Bleed array beyond the right end of the pair rows, centred on the reference. The upper row
-# (a) stands a quarter pitch left of the slot centres and the lower one (b) a quarter pitch
-# right, and the two halves of the rows stand apart to clear the reference's well.
-set bpitch 5.5
-set xbleed 133.3
-set bgap 3.9
-proc bc {k} {
-    global bpitch xbleed bgap
-    return [expr {$xbleed + ($k - 4.5) * $bpitch + ($k < 5 ? -$bgap : $bgap)}]
-}
-proc bx {row k} { global bpitch; return [expr {[bc $k] + ($row eq "a" ? -0.25 : 0.25) * $bpitch}] }
+set yd1 17.5
+set yd2 -17.5
 
 # cascode emitter channel: LOADP along the lower edge of the upper pair row, LOADN along the
-# upper edge of the lower one
-set edgep [expr {$y1 - 1.4}]
-set edgen [expr {$y2 + 1.4}]
+# upper edge of the lower one, and the bleed row between them
+set loadp {4.6 5.6}
+set loadn {-5.6 -4.6}
 
-# The cascodes feed the LOAD buses from the left end and the bleed from the right, so a bus
-# carries most near its ends: up to 2.2 mA from the cascodes and 2.3 mA from the bleed over codes
-# and bias spread, and 1.3 to 1.7 mA in the middle, where the dump quad draws up to 0.6 mA a
-# collector at code 0. The buses keep their outer edge and narrow from the channel side for
-# 2 mA per um of metal4. Each step is {x where it ends, width}.
-set taper [list {-59.0 1.1} {-34.0 0.95} {15.0 0.8} {40.0 0.85} {66.0 1.0} \
-    [list [bc 0.5] 1.15] [list [bc 3.5] 1.05] [list [bc 6.5] 0.7] {1000.0 0.4}]
+# The LOAD buses keep their outer edge and narrow from the channel side toward the right end,
+# where they carry less. Each step is {x where it ends, width}. Up to the last dump collector a
+# bus carries up to 2.3 mA over codes and bias spread, then at most 1.35, 1.2 and 0.75 mA, against
+# 2 mA per um of metal4.
+set taper {{11.0 1.2} {33.0 0.7} {66.0 0.6} {1000.0 0.4}}
 proc band {net x} {
-    global taper edgep edgen
+    global taper loadp loadn
     foreach step $taper {
         lassign $step xend width
         if {$x < $xend} break
     }
     if {$net eq "P"} {
-        return [list [expr {$edgep - $width}] $edgep]
+        return [list [expr {[lindex $loadp 1] - $width}] [lindex $loadp 1]]
     }
-    return [list $edgen [expr {$edgen + $width}]]
+    return [list [lindex $loadn 0] [expr {[lindex $loadn 0] + $width}]]
 }
-set reach {}
-
-# Connection of a device in the upper (dir -1) or lower (dir 1) row to its LOAD bus at x, from
-# its metal2 at y. The near bus takes a metal2 stub and a via stack. The far one is reached
-# under the near bus on metal2 and across the channel on a thin metal3 line, which keeps the
-# overlap with the other side small. A dump collector carries up to 0.6 mA, so its crossing
-# has two via2 cuts and a 0.3 um line.
-proc drop {net x y dir half heavy} {
-    global reach
-    set near [expr {$dir == -1 ? "P" : "N"}]
-    lassign [band $net $x] b1 b2
-    if {$net eq $near} {
-        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$dir == -1 ? $b1 : $b2}]
-        via 2 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
-        via 3 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
-    } else {
-        lassign [band $near $x] o1 o2
-        set pad [expr {$heavy ? 0.8 : 0.4}]
-        set line [expr {$heavy ? 0.15 : 0.1}]
-        if {$dir == -1} {
-            set v2 [expr {$o1 - 0.15}]
-            set v1 [expr {$v2 - $pad}]
-        } else {
-            set v1 [expr {$o2 + 0.15}]
-            set v2 [expr {$v1 + $pad}]
-        }
-        set strap [expr {$heavy ? 0.2 : 0.1}]
-        rect metal2 [expr {$x - $strap}] $y [expr {$x + $strap}] [expr {$dir == -1 ? $v1 : $v2}]
-        via 2 [expr {$x - 0.2}] $v1 [expr {$x + 0.2}] $v2
-        rect metal3 [expr {$x - $line}] [expr {$dir == -1 ? $v2 : $v1}] [expr {$x + $line}] [expr {$dir == -1 ? $b1 : $b2}]
-        via 3 [expr {$x - 0.2}] $b1 [expr {$x + 0.2}] $b2
-    }
-    lappend reach [expr {$x - $half}] [expr {$x + $half}]
+set reachp {}
+set reachn {}
+proc loadtap {net x} {
+    global reachp reachn
+    if {$net eq "P"} { lappend reachp $x } else { lappend reachn $x }
 }
 
 # base and emitter channels, INP outermost
-channel c1 [expr {$y1 + 9.4}] {{INP 1.0} {gap 0.4} {INN 1.0} {gap 0.4} {DUMP 1.2} {gap 0.4} {TAIL 1.5}}
-channel c2 [expr {$y2 - 2.3}] {{TAIL 1.5} {gap 0.4} {DUMP 1.2} {gap 0.4} {INN 1.0} {gap 0.4} {INP 1.0}}
+channel c1 16.4 {{INP 1.0} {gap 0.4} {INN 1.0} {gap 0.4} {DUMP 1.2} {gap 0.4} {TAIL 1.5}}
+channel c2 -9.3 {{TAIL 1.5} {gap 0.4} {DUMP 1.2} {gap 0.4} {INN 1.0} {gap 0.4} {INP 1.0}}
 
-# At every x one row's collector is near and the other's far, so both sides have 14 short and
-# 14 long connections.
+# Collectors reach their own bus, and a collector on the far bus goes down (or up) past the
+# bleed row; at every x one row's collector is near and the other's far, so both land on the
+# same via stack. The far collector passes under its own row's bus on metal2 and crosses the
+# channel on a 0.2 um metal3 line, to keep its overlap with the other side small.
 proc pair {row y dir chan roles} {
     for {set i 0} {$i < 30} {incr i} {
         set x [hx $i]
@@ -243,10 +200,29 @@ proc pair {row y dir chan roles} {
         }
         set c [string index $r 0]
         set b [string index $r end]
-        set dump [expr {[string length $r] == 2}]
-        if {$dump} { set e DUMP } else { set e TAIL }
+        if {[string length $r] == 2} { set e DUMP } else { set e TAIL }
         collector $x $y $dir
-        drop $c $x [expr {$y + 1.45 * $dir}] $dir 0.3 $dump
+        set near [expr {$dir == -1 ? "P" : "N"}]
+        lassign [band $c $x] b1 b2
+        if {$c eq $near} {
+            rect metal2 [expr {$x - 0.3}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.3}] [expr {$dir == -1 ? $b1 : $b2}]
+            via 2 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
+            via 3 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
+        } else {
+            lassign [band $near $x] o1 o2
+            if {$dir == -1} {
+                set v1 [expr {$o1 - 0.55}]
+                set v2 [expr {$o1 - 0.15}]
+            } else {
+                set v1 [expr {$o2 + 0.15}]
+                set v2 [expr {$o2 + 0.55}]
+            }
+            rect metal2 [expr {$x - 0.2}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.2}] [expr {$dir == -1 ? $v1 : $v2}]
+            via 2 [expr {$x - 0.2}] $v1 [expr {$x + 0.2}] $v2
+            rect metal3 [expr {$x - 0.1}] [expr {$dir == -1 ? $v2 : $v1}] [expr {$x + 0.1}] [expr {$dir == -1 ? $b1 : $b2}]
+            via 3 [expr {$x - 0.2}] $b1 [expr {$x + 0.2}] $b2
+        }
+        loadtap $c $x
         stub $chan $e $x 0.3 [expr {$y - 0.77 * $dir}]
         set xb [base $x $y $dir [side $i]]
         stub $chan IN$b $xb 0.2 [expr {$y - 1.5 * $dir}]
@@ -257,7 +233,7 @@ pair a $y1 -1 c1 $prow1
 pair b $y2 1 c2 $prow2
 
 # diode rows: collectors up (or down) to the VCC rails, emitters into the base channels
-set rail1 [list [expr {$y1 + 12.6}] [expr {$y1 + 16.6}]]
+set rail1 {19.6 23.6}
 set rail2 {-23.6 -19.6}
 foreach {row y dir chan rail} [list a $yd1 1 c1 $rail1 b $yd2 -1 c2 $rail2] {
     lassign $rail r1 r2
@@ -291,154 +267,120 @@ foreach c {c1 c2} {
     }
 }
 
-# bleed array
+# bleed row
 
-# PMOS units of two 1.11/0.25 um fingers, each in its own n-well tied to its source, in two rows
-# under the LOAD buses beyond the right end of the pair rows. Each row holds five units of each
-# side and a dummy at each end, and the lower row is the upper one reversed, so both sides share
-# one centroid. The reference sits on that centroid, in the channel between the buses.
-set brow(a) {P N N P P N N P P N}
-set brow(b) [lreverse $brow(a)]
-set ybleed(a) [expr {$edgep - 0.2}]
-set ybleed(b) [expr {$edgen + 0.2}]
+# PMOS units of two 1.11/0.25 um fingers, each in its own n-well tied to its
+# source: 10 units per side in ABBA order, the reference in the middle and a dummy at each
+# end, all on the pitch of the HBTs but half a pitch over, clear of the metal3 collectors.
+set bhalf {P N N P P N N P P N}
+set brow [concat D $bhalf R [lreverse $bhalf] D]
+proc bx {k} { global pitch; return [expr {($k - 11) * $pitch}] }
 
-# Outward from each row: its gate line on metal1, then the two source lines on metal3.
-foreach {row out near far} {a 1 N P b -1 P N} {
-    set y $ybleed($row)
-    set bgate($row) [lsort -real [list [expr {$y + 0.58 * $out}] [expr {$y + 0.91 * $out}]]]
-    set bsource($row,$near) [lsort -real [list [expr {$y + 1.6 * $out}] [expr {$y + 2.2 * $out}]]]
-    set bsource($row,$far) [lsort -real [list [expr {$y + 2.6 * $out}] [expr {$y + 3.2 * $out}]]]
-}
+# gate lines above and below the units, the reference's source and drain on metal1 tracks
+# beyond them, and the two source lines on metal2 outside those
+set gate_a {0.67 1.0}
+set gate_b {-1.0 -0.67}
+set track_ref {1.3 1.9}
+set track_drain {-1.9 -1.3}
+set source_p {2.2 3.4}
+set source_n {-3.4 -2.2}
 
-# right end: the source lines of the two rows joined on metal4, bleed_gate, and the VCC joint
-set xend [expr {[bx b 10] + 2.75}]
-set xjoin(P) $xend
-set xjoin(N) [expr {$xend + 1.2}]
-set xbg [expr {$xend + 2.4}]
-set xvr [expr {$xend + 3.6}]
-
-# A unit in the upper (dir -1) or lower (dir 1) row. The drain of a unit under its own bus goes
-# straight up into it, and the drain of one under the other side's bus crosses the channel like
-# a far collector. The reference's fingers are 1.1 um against the bleed's 1.11 um, for the
-# schematic's ratio of 10.1.
-proc island {name x y kind dir} {
-    global bleed bleedref bgate bsource bspan reach
-    set out [expr {-$dir}]
-    set row [expr {$dir == -1 ? "a" : "b"}]
-    set cell [expr {$kind eq "R" ? $bleedref : $bleed}]
-    if {$out > 0} { place $cell $name $x $y } else { place $cell $name $x $y v }
-    rect nwell [expr {$x - 1.85}] [expr {$y - 0.865}] [expr {$x + 1.85}] [expr {$y + 0.865}]
+# The reference's fingers are 1.1 um against the bleed's 1.11 um, for the schematic's ratio of 10.1.
+proc island {name x kind} {
+    global bleed bleedref loadp loadn
+    place [expr {$kind eq "R" ? $bleedref : $bleed}] $name $x 0
+    rect nwell [expr {$x - 1.85}] -0.865 [expr {$x + 1.85}] 0.865
     foreach s {-1 1} {
         set xt [expr {$x + $s * 1.4}]
-        rect nsd [expr {$xt - 0.2}] [expr {$y - 0.45}] [expr {$xt + 0.2}] [expr {$y + 0.45}]
-        rect nsc [expr {$xt - 0.08}] [expr {$y - 0.33}] [expr {$xt + 0.08}] [expr {$y + 0.33}]
-        rect metal1 [expr {$xt - 0.13}] [expr {$y - 0.4}] [expr {$xt + 0.13}] [expr {$y + 0.4}]
-        rect metal1 [expr {$x + $s * 0.5}] [expr {$y - 0.3}] $xt [expr {$y + 0.3}]
+        rect nsd [expr {$xt - 0.2}] -0.45 [expr {$xt + 0.2}] 0.45
+        rect nsc [expr {$xt - 0.08}] -0.33 [expr {$xt + 0.08}] 0.33
+        rect metal1 [expr {$xt - 0.13}] -0.4 [expr {$xt + 0.13}] 0.4
+        rect metal1 [expr {$x + $s * 0.5}] -0.3 $xt 0.3
     }
     switch $kind {
-        R { return }
         D {
             foreach s {-1 1} {
                 set xt [expr {$x + $s * 1.4}]
-                rect metal1 [expr {$xt - 0.13}] [expr {$y + 0.3 * $out}] [expr {$xt + 0.13}] [expr {$y + 0.8 * $out}]
+                rect metal1 [expr {$xt - 0.13}] 0.3 [expr {$xt + 0.13}] 0.8
             }
-            rect metal1 [expr {$x - 0.13}] [expr {$y + 0.3 * $out}] [expr {$x + 0.13}] [expr {$y + 0.7 * $out}]
-            return
+            rect metal1 [expr {$x - 0.13}] 0.4 [expr {$x + 0.13}] 0.8
+        }
+        R {
+            foreach s {-1 1} {
+                set xt [expr {$x + $s * 1.4}]
+                via 1 [expr {$xt - 0.13}] -0.3 [expr {$xt + 0.13}] 0.3
+                rect metal2 [expr {$xt - 0.13}] -0.3 [expr {$xt + 0.13}] 1.9
+                via 1 [expr {$xt - 0.13}] 1.3 [expr {$xt + 0.13}] 1.9
+            }
+            via 1 [expr {$x - 0.15}] -0.35 [expr {$x + 0.15}] 0.35
+            via 2 [expr {$x - 0.2}] -0.35 [expr {$x + 0.2}] 0.35
+            rect metal3 [expr {$x - 0.2}] -1.9 [expr {$x + 0.2}] 0.35
+            via 2 [expr {$x - 0.2}] -1.9 [expr {$x + 0.2}] -1.3
+            via 1 [expr {$x - 0.2}] -1.9 [expr {$x + 0.2}] -1.3
+        }
+        default {
+            # source taps to their own source line, drain up (P) or down (N) to its bus
+            global source_p source_n
+            if {$kind eq "P"} {
+                set end [lindex $source_p 1]
+                set bus [lindex $loadp 1]
+            } else {
+                set end [lindex $source_n 0]
+                set bus [lindex $loadn 0]
+            }
+            foreach s {-1 1} {
+                set xt [expr {$x + $s * 1.4}]
+                via 1 [expr {$xt - 0.13}] -0.3 [expr {$xt + 0.13}] 0.3
+                rect metal2 [expr {$xt - 0.13}] -0.3 [expr {$xt + 0.13}] $end
+            }
+            via 1 [expr {$x - 0.15}] -0.35 [expr {$x + 0.15}] 0.35
+            via 2 [expr {$x - 0.2}] -0.35 [expr {$x + 0.2}] 0.35
+            via 3 [expr {$x - 0.2}] -0.35 [expr {$x + 0.2}] 0.35
+            rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $bus
+            loadtap $kind $x
         }
     }
-
-    # source taps out to their own line
-    lassign $bsource($row,$kind) l1 l2
-    foreach s {-1 1} {
-        set xt [expr {$x + $s * 1.4}]
-        via 1 [expr {$xt - 0.13}] [expr {$y - 0.3}] [expr {$xt + 0.13}] [expr {$y + 0.3}]
-        rect metal2 [expr {$xt - 0.13}] $y [expr {$xt + 0.13}] [expr {$out > 0 ? $l2 : $l1}]
-        via 2 [expr {$xt - 0.13}] $l1 [expr {$xt + 0.13}] $l2
-        lappend bspan($row,$kind) [expr {$xt - 0.13}]
-    }
-
-    if {$kind eq [expr {$dir == -1 ? "P" : "N"}]} {
-        foreach n {1 2 3} { via $n [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}] }
-        lappend reach [expr {$x - 0.25}] [expr {$x + 0.25}]
-    } else {
-        via 1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.35}]
-        drop $kind $x $y $dir 0.15 0
-    }
 }
 
-foreach {row dir} {a -1 b 1} {
-    set y $ybleed($row)
-    set kinds [concat D $brow($row) D]
-    for {set k -1} {$k <= 10} {incr k} {
-        island mb$row[expr {$k + 1}] [bx $row $k] $y [lindex $kinds [expr {$k + 1}]] $dir
-    }
-    lassign $bgate($row) g1 g2
-    rect metal1 [expr {[bx $row -1] - 1.6}] $g1 [expr {$xbg + 0.3}] $g2
-    stack $xbg [expr {($g1 + $g2) / 2.0}] 0.3 1 4
-    foreach kind {P N} {
-        lassign $bsource($row,$kind) l1 l2
-        rect metal3 [tcl::mathfunc::min {*}$bspan($row,$kind)] $l1 [expr {$xjoin($kind) + 0.3}] $l2
-    }
-}
-foreach kind {P N} {
-    lassign $bsource(a,$kind) a1 a2
-    lassign $bsource(b,$kind) b1 b2
-    rect metal4 [expr {$xjoin($kind) - 0.3}] $b1 [expr {$xjoin($kind) + 0.3}] $a2
-    via 3 [expr {$xjoin($kind) - 0.3}] $a1 [expr {$xjoin($kind) + 0.3}] $a2
-    via 3 [expr {$xjoin($kind) - 0.3}] $b1 [expr {$xjoin($kind) + 0.3}] $b2
+for {set k 0} {$k < 23} {incr k} {
+    island mb$k [bx $k] [lindex $brow $k]
 }
 
-# The reference in the channel: its source halves joined on metal3, and each net carried out on
-# metal2 through the gap in the rows, source up to RSOURCEREF, drain down to RLEVEL, and one gate
-# line from RLEVEL past the reference to both rows' gate lines. So each bus is crossed by two
-# lines, 0.6 um either side of the middle.
-island mref $xbleed $yc R -1
-set xs [expr {$xbleed - 0.6}]
-set xg [expr {$xbleed + 0.6}]
-foreach s {-1 1} {
-    set xt [expr {$xbleed + $s * 1.4}]
-    via 1 [expr {$xt - 0.13}] [expr {$yc - 0.3}] [expr {$xt + 0.13}] [expr {$yc + 0.3}]
-    via 2 [expr {$xt - 0.13}] [expr {$yc - 0.3}] [expr {$xt + 0.13}] [expr {$yc + 0.3}]
-}
-rect metal1 [expr {$xbleed - 0.445}] [expr {$yc + 0.58}] [expr {$xg + 0.2}] [expr {$yc + 0.91}]
-via 1 [expr {$xg - 0.15}] [expr {$yc + 0.58}] [expr {$xg + 0.15}] [expr {$yc + 0.91}]
-rect metal3 [expr {$xbleed - 1.53}] [expr {$yc - 0.3}] [expr {$xbleed + 1.53}] [expr {$yc + 0.3}]
-via 2 [expr {$xs - 0.15}] [expr {$yc - 0.3}] [expr {$xs + 0.15}] [expr {$yc + 0.3}]
-via 1 [expr {$xbleed - 0.15}] [expr {$yc - 0.35}] [expr {$xbleed + 0.15}] [expr {$yc + 0.35}]
-rect metal2 [expr {$xbleed - 0.15}] [expr {$yc - 1.3}] [expr {$xbleed + 0.15}] [expr {$yc + 0.35}]
-rect metal2 [expr {$xs - 0.15}] [expr {$yc - 1.3}] [expr {$xbleed + 0.15}] [expr {$yc - 1.0}]
-foreach row {a b} {
-    lassign $bgate($row) g1 g2
-    via 1 [expr {$xg - 0.15}] $g1 [expr {$xg + 0.15}] $g2
-}
-
-set yref [expr {[lindex $bsource(a,P) 1] + 3.8}]
-set ylev [expr {[lindex $bsource(b,N) 0] - 3.0}]
-place $res(sourceref) rsref $xs $yref
-place $res(level) rlevel $xs $ylev
-set padref [expr {$resl(sourceref) / 2.0 + 0.24}]
-set padlev [expr {$resl(level) / 2.0 + 0.24}]
-rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.3}] [expr {$xs + 0.15}] [expr {$yref - $padref}]
-rect metal2 [expr {$xs - 0.15}] [expr {$ylev + $padlev}] [expr {$xs + 0.15}] [expr {$yc - 1.0}]
-rect metal2 [expr {$xs - 0.15}] [expr {$yref + $padref}] [expr {$xs + 0.15}] [lindex $rail1 1]
-via 2 [expr {$xs - 0.15}] [lindex $rail1 0] [expr {$xs + 0.15}] [lindex $rail1 1]
-rect metal2 [expr {$xg - 0.15}] [expr {$ylev - $padlev - 0.15}] [expr {$xg + 0.15}] [lindex $bgate(a) 1]
-rect metal2 [expr {$xs - 0.15}] [expr {$ylev - $padlev - 0.15}] [expr {$xg + 0.15}] [expr {$ylev - $padlev + 0.15}]
-
-# bleed resistors over the right end, between each row's outer source line and its rail
-set xrs [expr {[bx a 10] + 1.0}]
+# bleed resistors and the reference's resistors beyond the right end of the pair rows
+set xrs 100.0
+place $res(source) rsp $xrs $y1
+place $res(source) rsn $xrs $y2
 set pad [expr {$resl(source) / 2.0 + 0.24}]
-foreach {name row kind rail} [list rsp a P $rail1 rsn b N $rail2] {
-    set dir [expr {$row eq "a" ? 1 : -1}]
-    lassign $bsource($row,$kind) l1 l2
-    set y [expr {($dir > 0 ? $l2 : $l1) + (0.9 + $pad) * $dir}]
-    place $res(source) $name $xrs $y
-    rect metal2 [expr {$xrs - 3.93}] [expr {$dir > 0 ? $l1 : $l2}] [expr {$xrs + 3.93}] [expr {$y - ($pad + 0.185) * $dir}]
-    via 2 [expr {$xrs - 3.93}] $l1 [expr {$xrs + 3.93}] $l2
+foreach {y line rail} [list $y1 $source_p $rail1 $y2 $source_n $rail2] {
+    set dir [expr {$y > 0 ? 1 : -1}]
+    set inner [expr {$y - ($pad + 0.185) * $dir}]
+    set outer [expr {$y + ($pad - 0.185) * $dir}]
+    set edge [expr {$dir > 0 ? [lindex $line 1] : [lindex $line 0]}]
+    rect metal2 [expr {$xrs - 3.93}] $edge [expr {$xrs + 3.93}] $inner
     set far [expr {$dir > 0 ? [lindex $rail 0] : [lindex $rail 1]}]
-    rect metal2 [expr {$xrs - 3.93}] [expr {$y + ($pad - 0.185) * $dir}] [expr {$xrs + 3.93}] $far
+    rect metal2 [expr {$xrs - 3.93}] $outer [expr {$xrs + 3.93}] $far
     via 2 [expr {$xrs - 3.93}] [lindex $rail 0] [expr {$xrs + 3.93}] [lindex $rail 1]
 }
+foreach line [list $source_p $source_n] {
+    rect metal2 [expr {[bx 1] - 1.53}] [lindex $line 0] [expr {$xrs + 3.93}] [lindex $line 1]
+}
+
+place $res(sourceref) rsref 110.0 1.6 90
+place $res(level) rlevel 109.0 -1.6 90
+set xref [expr {110.0 + $resl(sourceref) / 2.0 + 0.24}]
+set xlev [expr {109.0 + $resl(level) / 2.0 + 0.24}]
+rect metal1 [expr {[bx 11] - 1.53}] [lindex $track_ref 0] 107.0 [lindex $track_ref 1]
+rect metal1 [expr {[bx 11] - 0.2}] [lindex $track_drain 0] 107.0 [lindex $track_drain 1]
+via 2 [expr {$xref - 0.15}] 1.2 [expr {$xref + 0.15}] 2.0
+rect metal3 [expr {$xref - 0.3}] 1.2 [expr {$xref + 0.3}] [lindex $rail1 0]
+
+foreach line [list $gate_a $gate_b] {
+    rect metal1 [expr {[bx 0] - 1.6}] [lindex $line 0] 95.0 [lindex $line 1]
+}
+rect metal1 94.6 [lindex $gate_b 0] 95.0 [lindex $gate_a 1]
+rect metal1 94.6 -0.2 116.0 0.2
+rect metal1 [expr {$xlev - 0.13}] -1.12 [expr {$xlev + 0.13}] 0.2
+stack 115.5 0 0.3 1 4
 
 # cascodes beyond the left end, their emitters on the LOAD buses, bases on one metal3 line
 # between the buses, collectors on the output lines
@@ -451,27 +393,27 @@ foreach {p y dir} [list P $y1 1 N $y2 -1] {
         set yout [expr {$y + 2.3 * $dir}]
         rect metal2 [expr {$x - 0.3}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.3}] [expr {$y + 3.3 * $dir}]
         via 2 [expr {$x - 0.3}] $yout [expr {$x + 0.3}] [expr {$y + 3.3 * $dir}]
-        lassign [band $p $x] b1 b2
+        if {$p eq "P"} { lassign $loadp b1 b2 } else { lassign $loadn b1 b2 }
         rect metal2 [expr {$x - 0.3}] [expr {$y - 0.77 * $dir}] [expr {$x + 0.3}] [expr {$dir == 1 ? $b1 : $b2}]
         via 2 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
         via 3 [expr {$x - 0.3}] $b1 [expr {$x + 0.3}] $b2
-        lappend reach [expr {$x - 0.3}] [expr {$x + 0.3}]
+        loadtap $p $x
         base $x $y $dir 1
         via 2 [expr {$x + 1.4}] [expr {$y - 1.5 * $dir}] [expr {$x + 1.8}] [expr {$y - 1.9 * $dir}]
-        rect metal3 [expr {$x + 1.4}] [expr {$y - 1.9 * $dir}] [expr {$x + 1.8}] [expr {$yc - 0.3 * $dir}]
+        rect metal3 [expr {$x + 1.4}] [expr {$y - 1.9 * $dir}] [expr {$x + 1.8}] [expr {-0.3 * $dir}]
     }
     set x1 [expr {[lindex $xcas end] - 0.3}]
     set x2 [expr {[lindex $xcas 0] + 0.3}]
     tag OUT$p metal3 $x1 [expr {$y + 2.3 * $dir}] $x2 [expr {$y + 3.5 * $dir}]
 }
 set xbase -117.0
-rect metal3 [expr {$xbase - 1.0}] [expr {$yc - 0.3}] [expr {[lindex $xcas 0] + 1.8}] [expr {$yc + 0.3}]
+rect metal3 [expr {$xbase - 1.0}] -0.3 [expr {[lindex $xcas 0] + 1.8}] 0.3
 
-# LOAD buses step by step, both from the first tap of either side to the last
-proc loadbus {net} {
-    global taper reach
-    set lo [tcl::mathfunc::min {*}$reach]
-    set hi [tcl::mathfunc::max {*}$reach]
+# LOAD buses from their first tap to their last, step by step
+proc loadbus {net taps} {
+    global taper
+    set lo [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
     foreach step $taper {
         set xend [expr {min([lindex $step 0], $hi)}]
         if {$xend > $lo} {
@@ -481,13 +423,19 @@ proc loadbus {net} {
         set lo [expr {max($lo, $xend)}]
     }
 }
-loadbus P
-loadbus N
+loadbus P $reachp
+loadbus N $reachn
+
+# The cascodes' 2 mA enter at the left end and leave along the pair rows, so the buses are
+# wider up to the first pair collector.
+set xwide [expr {[hx 1] + 0.3}]
+rect metal4 [expr {[lindex $xcas end] - 0.3}] [expr {[lindex $loadp 0] - 0.4}] $xwide [lindex $loadp 1]
+rect metal4 [expr {[lindex $xcas end] - 0.3}] [lindex $loadn 0] $xwide [expr {[lindex $loadn 1] + 0.4}]
 
 # VCC rails, joined at both ends
-set xvcc [list -121.5 -119.5 $xvr [expr {$xvr + 2.0}]]
-tag VCC metal3 -121.5 [lindex $rail1 0] [expr {$xvr + 2.0}] [lindex $rail1 1]
-rect metal3 -121.5 [lindex $rail2 0] [expr {$xvr + 2.0}] [lindex $rail2 1]
+set xvcc {-121.5 -119.5 118.0 120.0}
+tag VCC metal3 -121.5 [lindex $rail1 0] 120.0 [lindex $rail1 1]
+rect metal3 -121.5 [lindex $rail2 0] 120.0 [lindex $rail2 1]
 foreach {x1 x2} $xvcc {
     rect metal4 $x1 [lindex $rail2 0] $x2 [lindex $rail1 1]
     foreach rail [list $rail1 $rail2] { via 3 $x1 [lindex $rail 0] $x2 [lindex $rail 1] }
@@ -748,11 +696,11 @@ set mirror [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 1 nf 4 topc 1 bot
 set cap(cascode) [magic::gencell_makecell sg13g2::cap_cmim w 70 l 35]
 set cap(bleed) [magic::gencell_makecell sg13g2::cap_cmim w 25 l 25]
 
-set ym [expr {$y1 + 24.0}]
+set ym 31.0
 set mpitch 7.3
 set mroles {D C L C M C L C D}
 proc mx {v} { global mpitch; return [expr {25.0 + ($v - 4) * $mpitch}] }
-channel m [expr {$y1 + 20.9}] {{GND 0.6} {CBASE 0.5} {BGATE 0.5}}
+channel m 27.9 {{GND 0.6} {CBASE 0.5} {BGATE 0.5}}
 set gatebar [list [expr {$ym + 2.52}] [expr {$ym + 2.9}]]
 for {set v 0} {$v < 9} {incr v} {
     set x [mx $v]
@@ -779,20 +727,19 @@ tag IB_CASCODE metal1 [expr {[mx 1] - 2.55}] [lindex $gatebar 0] [expr {[mx 7] +
 
 # substrate tap over the row, to the GND bus at the left end
 set xtap [expr {[mx 0] - 3.6}]
-set ytap [expr {$ym + 3.6}]
-rect psd [expr {$xtap - 0.3}] $ytap [expr {[mx 8] + 3.3}] [expr {$ytap + 0.4}]
-rect psc $xtap [expr {$ytap + 0.13}] [expr {[mx 8] + 3.0}] [expr {$ytap + 0.27}]
-rect metal1 [expr {$xtap - 0.3}] [expr {$ytap + 0.05}] [expr {[mx 8] + 3.3}] [expr {$ytap + 0.35}]
-via 1 [expr {$xtap - 0.2}] $ytap [expr {$xtap + 0.2}] [expr {$ytap + 0.4}]
-stub m GND $xtap 0.2 $ytap
+rect psd [expr {$xtap - 0.3}] 34.6 [expr {[mx 8] + 3.3}] 35.0
+rect psc $xtap 34.73 [expr {[mx 8] + 3.0}] 34.87
+rect metal1 [expr {$xtap - 0.3}] 34.65 [expr {[mx 8] + 3.3}] 34.95
+via 1 [expr {$xtap - 0.2}] 34.6 [expr {$xtap + 0.2}] 35.0
+stub m GND $xtap 0.2 34.6
 
 # RCASCODE from the VCC rail to the cascode base
 set xrc -37.8
-set yrc [expr {$y1 + 20.9}]
+set yrc 27.9
 place $res(cascode) rcascode $xrc $yrc
 set rpad [expr {$resl(cascode) / 2.0 + 0.24}]
-rect metal2 [expr {$xrc - 0.93}] [expr {$y1 + 14.0}] [expr {$xrc + 0.93}] [expr {$yrc - $rpad + 0.185}]
-via 2 [expr {$xrc - 0.93}] [expr {$y1 + 14.0}] [expr {$xrc + 0.93}] [lindex $rail1 1]
+rect metal2 [expr {$xrc - 0.93}] 21.0 [expr {$xrc + 0.93}] [expr {$yrc - $rpad + 0.185}]
+via 2 [expr {$xrc - 0.93}] 21.0 [expr {$xrc + 0.93}] [lindex $rail1 1]
 set ytop [expr {$yrc + $rpad}]
 via 2 [expr {$xrc - 0.9}] [expr {$ytop - 0.185}] [expr {$xrc + 0.9}] [expr {$ytop + 0.185}]
 via 3 [expr {$xrc - 0.9}] [expr {$ytop - 0.185}] [expr {$xrc + 0.9}] [expr {$ytop + 0.185}]
@@ -829,7 +776,7 @@ rect metal6 [expr {[lindex $xcc 0] + 30.0}] [expr {$ycap - 2.0}] [expr {[lindex 
 
 set xbase2 [expr {$xbase - 1.0}]
 reach m CBASE $xbase2 [expr {$xbase + 1.0}]
-foreach landing [list [list [expr {$yc - 0.3}] [expr {$yc + 0.3}]] $bus(m,CBASE)] {
+foreach landing [list {-0.3 0.3} $bus(m,CBASE)] {
     lassign $landing b1 b2
     stackbox $xbase2 $b1 [expr {$xbase + 1.0}] $b2 3 5
 }
@@ -840,6 +787,7 @@ rect metal6 $xbase [expr {$ycap - 1.8}] [expr {[lindex $xcc 0] - 30.0}] [expr {$
 set xcb 85.0
 set ycb -54.0
 place $cap(bleed) cbleed $xcb $ycb
+set xbg 115.5
 set ybg -44.5
 reach m BGATE [expr {$xbg - 0.3}] [expr {$xbg + 0.3}]
 vcol 3 $xbg 0.3 $bus(m,BGATE)
@@ -847,12 +795,10 @@ rect metal4 [expr {$xbg - 0.3}] [expr {$ybg - 0.5}] [expr {$xbg + 0.3}] [lindex 
 via 4 [expr {$xbg - 0.3}] [expr {$ybg - 0.5}] [expr {$xbg + 0.3}] [expr {$ybg + 0.5}]
 rect metal5 [expr {$xcb + 12.5}] [expr {$ybg - 0.5}] [expr {$xbg + 0.3}] [expr {$ybg + 0.5}]
 
-set xv1 118.0
-set xv2 120.0
+lassign [lrange $xvcc 2 3] xv1 xv2
 set xv [expr {($xv1 + $xv2) / 2.0}]
 set yv [expr {$ycb + 4.0}]
-rect metal4 $xv1 $yv $xv2 [lindex $rail2 1]
-via 3 $xv1 [lindex $rail2 0] $xv2 [lindex $rail2 1]
+rect metal4 $xv1 $yv $xv2 [lindex $rail2 0]
 stack $xv $yv 1.0 4 5
 topvia $xv $yv
 rect metal6 [expr {$xcb + 11.0}] [expr {$yv - 1.8}] $xv [expr {$yv + 1.8}]
