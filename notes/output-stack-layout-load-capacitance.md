@@ -132,3 +132,145 @@ before they cross would save one crossing for 6.3 um of jog beside the other sid
 tried, because the far positions do not pair up alike on the two sides (the N side has seven pairs,
 the P side four pairs, a run of three at the dump quad and three singles), so P and N would no
 longer be equal.
+
+## Attempt 2: the bleed row out of the channel
+
+The second attempt changed the floorplan. The bleed row, with its 20 units, the reference, the
+dummies, the gate lines and the source lines, left the channel between the two pair rows, so that
+the pair rows could come closer and the channel held only the two LOAD buses. The layout is commit
+971d790 and it was not kept (below).
+
+### What was drawn
+
+The pair rows stand 8.6 um apart instead of 14 um, and the LOAD buses keep their outer edges
+1.4 um inside the rows' centres. The bleed sits in two rows that carry the pair rows on past
+their right end, each unit directly under a LOAD bus. Each row holds five units of each side
+between two dummies (upper row P N N P P N N P P N, lower row the same reversed), so both sides
+share one centroid, and the reference sits on that centroid in the channel. The two rows stand
+a quarter pitch either way of the slot centres, which keeps the crossings of one column apart,
+and the two halves of the rows stand 3.9 um further apart to clear the reference's well. A unit
+under its own side's bus takes its drain straight up through a via stack. A unit under the other
+side's bus crosses the channel like a far collector. The gate lines (metal1) and the source
+lines (metal3) run on the outer side of each row, the source lines of the two rows are joined on
+metal4 beyond the right end, and RSOURCEP and RSOURCEN sit there between the lines and the VCC
+rails. The reference's source, drain and gate leave on metal2 through the gap in the rows, to
+RSOURCEREF above and RLEVEL below, so each bus is crossed by two of its lines. The units have gate
+contacts on the outer side only (`topc 1 botc 0`), because the bare contacts under the bus failed
+the metal1 area rule and a bar over them added 0.9 fF to bleed_gate. A first draft had the bleed
+units beside the buses, in line with the pair rows, each drain dropped onto its bus on metal2.
+
+With the cascodes feeding the buses from the left and the bleed from the right, a bus carries most
+near its ends. The table gives the steps of the taper with the largest flow along each, over codes
+0 to 7, 3.6 to 4.5 mA a side, 1.6 to 2.2 mA from the cascodes and 1.8 to 2.3 mA from the bleed.
+An operating point of the extracted stack testbench at codes 0, 3 and 7 and the eight corners of
+the specification and of benches/crossings.toml gave 1.90 to 2.05 mA from the cascodes and 1.99 to
+2.05 mA from the bleed a side, within that range.
+
+| bus segment (x, um) | width (um) | highest current (mA) |
+|---|---|---|
+| cascodes to -59 | 1.1 | 2.20 |
+| -59 to -34 | 0.95 | 1.89 |
+| -34 to 15, over the dump quad | 0.8 | 1.58 |
+| 15 to 40 | 0.85 | 1.70 |
+| 40 to 66 | 1.0 | 2.00 |
+| 66 to 107.4, past the first bleed column | 1.15 | 2.30 |
+| 107.4 to 123.9 | 1.05 | 2.07 |
+| 123.9 to 148.2 | 0.7 | 1.38 |
+| 148.2 to the last bleed tap (163.5) | 0.4 | 0.69 |
+
+The far crossings of the dump collectors carry up to 0.6 mA at code 0 (0.54 mA nominal), so in
+attempt 2 they have two via2 cuts and a 0.3 um metal3 line. In the landed layout they still have
+one cut and 0.2 um, which allow 0.4 mA.
+
+### Capacitance
+
+Every draft was built with `make layout`, extracted with
+`signoff extract signoff/output_stack.toml output_stack`, and summed over the Cw elements on loadp
+and loadn of build/extracted/output_stack.spice, LOADP / LOADN in fF. The last column adds the
+mutual capacitance a second time, because the differential signal sees it twice.
+
+| draft | total | to GND | to own bleed source | to TAIL | LOADP to LOADN | to bleed_gate | to other bleed source | to DUMP | total and LOADP to LOADN again |
+|---|---|---|---|---|---|---|---|---|---|
+| before, commit 5dd0f6e | 55.5 / 55.2 | 24.0 / 23.4 | 8.1 / 8.0 | 7.6 / 7.8 | 3.5 | 3.0 / 2.9 | 2.7 / 2.7 | 1.6 / 1.6 | 59.0 / 58.7 |
+| bleed rows beside the buses, drains dropped onto them, pair rows 9.6 um apart | 51.8 / 51.7 | 26.4 / 26.1 | 3.8 / 3.8 | 7.4 / 7.4 | 7.3 | 1.4 / 1.5 | 0.4 / 0.4 | 1.4 / 1.4 | 59.1 / 59.0 |
+| and the pair rows 8.6 um apart, far straps 0.2 um | 50.8 / 50.7 | 24.9 / 24.6 | 3.8 / 3.8 | 7.4 / 7.4 | 7.7 | 1.4 / 1.5 | 0.4 / 0.4 | 1.4 / 1.4 | 58.5 / 58.4 |
+| bleed units under the buses, commit 971d790 | 49.7 / 49.4 | 23.9 / 23.7 | 3.4 / 3.4 | 7.4 / 7.4 | 7.2 | 1.5 / 1.5 | 1.1 / 1.0 | 1.4 / 1.4 | 56.9 / 56.7 |
+
+The other nets of attempt 2: cascode base 1.6 fF a side, INP and INN 1.4 fF a side, OUTP and OUTN
+0.7 fF, the reference's nets 0.1 fF. INP and INN carry 99.4 / 98.9 fF in all, TAIL 180.5 fF,
+DUMP 103.7 fF and all wiring 1555.4 fF.
+
+The spacing of the pair rows was swept on the first draft (0.4 um far straps). The mutual
+capacitance grows as the buses come closer and the crossings shrink, and the sum is flat between
+8 and 8.6 um (LOADP, fF):
+
+| pair rows apart (um) | total | LOADP to LOADN | total and LOADP to LOADN again |
+|---|---|---|---|
+| 7.6 | 50.4 | 8.8 | 59.1 |
+| 8.0 | 50.5 | 8.3 | 58.8 |
+| 8.6 | 50.9 | 7.8 | 58.7 |
+| 9.6 | 51.8 | 7.3 | 59.1 |
+| 11.0 | 53.5 | 7.0 | 60.5 |
+| 12.5 | 56.0 | 6.3 | 62.3 |
+
+The same sweep on attempt 2, with the labelled extraction below and before the gate contacts
+moved to the outer side, gave 56.8, 56.6 and 56.7 fF at 8.0, 8.6 and 9.2 um.
+
+### Results
+
+DRC (KLayout, the kit's deck) found no errors and LVS matched on commit 971d790
+(`signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1 --out build/runs/a2/check`). The
+cell grew from 26524 um2 to 30976 um2 (302.2 x 102.5 um). The dac_unit_unstrapped fault, with its
+hunk moved to the new line numbers, was still caught
+(`signoff run signoff/output_stack.toml --only faults -j 1 --out build/runs/a2/faults`).
+
+The stack's own testbench on the extracted cell,
+`signoff sim signoff/output_stack.toml output_stack --corner fast` and `--corner tt`, each in a copy
+of the worktree at the draft named (runs build/runs/a2/base_stack_*, v1_stack_* and v2_stack_*):
+
+| corner | before, commit 5dd0f6e | pair rows 8.6 um apart, bleed rows beside the buses (not committed) | commit 971d790 |
+|---|---|---|---|
+| fast | -65.27 dBc | -65.26 dBc | -65.28 dBc |
+| tt | -67.90 dBc | -67.89 dBc | -67.91 dBc |
+
+The chain with both cells extracted,
+`signoff sim benches/crossings.toml hd --corner tt,fast,fast_low --samples 0`, in the same copies
+(runs build/runs/a2/base_chain and v2_chain):
+
+| corner | before, commit 5dd0f6e | commit 971d790 |
+|---|---|---|
+| tt | -68.91 dBc | -68.92 dBc |
+| fast | -65.41 dBc | -65.41 dBc |
+| fast_low | -64.67 dBc | -64.67 dBc |
+
+The attempt does not pay. The plain sum fell by 5.8 fF a side, but the mutual capacitance doubled,
+so the load that the differential signal sees fell by only 2.0 fF a side, and HD3 did not move by
+more than 0.01 dB at any corner, for a cell 17 % larger. The script went back to the floorplan of
+5dd0f6e in commit a17ebef.
+
+### Why it does not pay
+
+We split the wiring by part on copies of the script with labels on the two buses, extracted by
+Magic with the settings of `signoff extract` but without the match (LOADP, total and the mutual
+capacitance again). The attempt 2 rows are the draft before the gate contacts moved to the outer
+side, which ended 0.4 fF higher:
+
+| part | fF |
+|---|---|
+| pair rows and cascodes with the 11 um channel, bleed row left out | 46.4 |
+| the same with the bleed row, as landed | 59.0 |
+| pair rows and cascodes 8.6 um apart, no bleed | 42.8 |
+| and the buses carried over the bleed units, drains open | 47.3 |
+| and the five drains under their own bus joined | 51.3 |
+| and the five that cross the channel | 56.6 |
+
+So the narrow channel saves 3.6 fF a side, and the bleed array costs 13.8 fF against 12.6 fF for
+the row in the channel. Most of what the old row put on the bleed nets was the inner fringe of the
+buses, which goes to the substrate or to the other bus once the bleed lines are gone. A bleed
+unit's own drain strip carries 0.28 fF before any wiring (0.18 fF to its source and 0.08 fF to
+its gate, from a unit extracted alone), so the 20 units cost about 2.8 fF a side wherever they
+stand, and the bus has to reach them. In the narrow channel two 100 um buses of 1 um metal4 4 um
+apart have 1.24 fF between them and 5.0 fF each to ground, against 6.8 fF for a bus alone, so
+the mutual capacitance, counted twice, eats what the shorter crossings save. To save 5 fF a side,
+the bleed array would have to cost under 11 fF with the narrow channel, of which its drain strips
+alone take 2.8 fF and the bus that reaches them about 4.5 fF.
