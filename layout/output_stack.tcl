@@ -200,7 +200,9 @@ proc pair {row y dir chan roles} {
         }
         set c [string index $r 0]
         set b [string index $r end]
-        if {[string length $r] == 2} { set e DUMP } else { set e TAIL }
+        # A dump collector carries up to 0.6 mA at code 0, so its far crossing gets two via2 cuts
+        # and 0.3 um of metal3 (half widths w and t), where 0.4 mA is enough for the others.
+        if {[string length $r] == 2} { lassign {DUMP 0.4 0.15} e w t } else { lassign {TAIL 0.2 0.1} e w t }
         collector $x $y $dir
         set near [expr {$dir == -1 ? "P" : "N"}]
         lassign [band $c $x] b1 b2
@@ -218,8 +220,8 @@ proc pair {row y dir chan roles} {
                 set v2 [expr {$o2 + 0.55}]
             }
             rect metal2 [expr {$x - 0.2}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.2}] [expr {$dir == -1 ? $v1 : $v2}]
-            via 2 [expr {$x - 0.2}] $v1 [expr {$x + 0.2}] $v2
-            rect metal3 [expr {$x - 0.1}] [expr {$dir == -1 ? $v2 : $v1}] [expr {$x + 0.1}] [expr {$dir == -1 ? $b1 : $b2}]
+            via 2 [expr {$x - $w}] $v1 [expr {$x + $w}] $v2
+            rect metal3 [expr {$x - $t}] [expr {$dir == -1 ? $v2 : $v1}] [expr {$x + $t}] [expr {$dir == -1 ? $b1 : $b2}]
             via 3 [expr {$x - 0.2}] $b1 [expr {$x + 0.2}] $b2
         }
         loadtap $c $x
