@@ -11,13 +11,12 @@ Every figure below is marked with the netlist it comes from:
 
 | mark | netlist |
 |---|---|
-| extracted | the transistor chain with the drawn core (gm and gain_fixed) extracted by Magic with capacitance only, and the other blocks as schematics with estimated wire loads |
+| extracted | the transistor chain with both drawn cells, the core (gm and gain_fixed) and the output stack (the vga with its DAC, and the cascode with its bleed), extracted by Magic with capacitance only, and the other blocks (bias, ef_in, ef_out) as schematics with estimated wire loads |
 | model | the behavioural model, a cascade of five fitted stages (ef_in, gm, gain_fixed, vga, and cascode with ef_out), fitted at the same corner |
 | schematic | the schematic netlists alone |
 
-The simulated figures come from one `make datasheet` on commit a23abbd, whose circuits are those of commit
-c5e5a2e with the redesigned output stack. It took 15 minutes on this machine's 8 cores. It makes two runs
-of `signoff sim`:
+The simulated figures come from one `make datasheet` on commit 10a3c40, with both cells drawn. It took
+14.5 minutes on this machine's 8 cores (33 CPU minutes). It makes two runs of `signoff sim`:
 
 | run | command | folder |
 |---|---|---|
@@ -27,18 +26,12 @@ of `signoff sim`:
 The plots are drawn from the same two folders by doc/plots.py. The sign-off of every locked row is the
 README's, under Results, and the runs here do not replace it.
 
-Since that run the output stack (the vga with its DAC, and the cascode with its bleed) is drawn too, and
-every chain testbench simulates it extracted. The figures of this datasheet are still those of commit
-a23abbd, with the output stack a schematic, and `make datasheet` has not been run again. With both cells
-drawn, HD3 at 400 mVpp is 0.5 to 0.6 dB higher at every corner (-68.9 dBc at tt, -65.4 dBc at fast) and
-the gain 0.05 dB lower; the README's Results and the records give the figures with both cells drawn.
-
 ## Ports
 
 | pin | type | function |
 |---|---|---|
 | INP, INN | analog input | differential IF input, AC coupled. The pins self-bias at about VCC - 0.1 V (2.396 V at tt, extracted, operating point of the power testbench in run D1) through about 3 kohm. |
-| OUTP, OUTN | analog output | differential output into the quantiser's input pair. The output common mode is 1.034 V at tt and spans 0.832 V (slow) to 1.259 V (fast) over the four corners (extracted, operating point of the power testbench in run D1), inside the 0.75 to 1.35 V that the design review of the emblin plan gives (finding R5). |
+| OUTP, OUTN | analog output | differential output into the quantiser's input pair. The output common mode is 1.038 V at tt and spans 0.838 V (slow) to 1.264 V (fast) over the four corners (extracted, operating point of the power testbench in run D1), inside the 0.75 to 1.35 V that the design review of the emblin plan gives (finding R5). |
 | G2, G1, G0 | digital input | gain code, G2 the most significant bit, driven to 0 V or VCC in every testbench. Code 7 gives the highest gain. |
 | IREF | analog input | reference current. An external sink draws 200 uA from the pin, which sits at 1.25 V at tt (extracted, operating point of the power testbench in run D1). |
 | VCC | supply | 2.5 V nominal |
@@ -79,21 +72,21 @@ testbench, the model's from the stage responses of each code at tt (run D1).
 
 | code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
 |---|---|---|---|---|---|
-| 0 | 17.77 | 18.91 | 16.38 | 17.86 | 17.67 |
-| 1 | 18.96 | 20.05 | 17.61 | 18.99 | 18.86 |
-| 2 | 19.97 | 21.00 | 18.67 | 19.94 | 19.87 |
-| 3 | 20.85 | 21.83 | 19.58 | 20.76 | 20.75 |
-| 4 | 21.63 | 22.56 | 20.40 | 21.48 | 21.53 |
-| 5 | 22.31 | 23.20 | 21.13 | 22.12 | 22.21 |
-| 6 | 22.93 | 23.78 | 21.78 | 22.69 | 22.83 |
-| 7 | 23.50 | 24.30 | 22.38 | 23.20 | 23.40 |
-| span, code 7 over code 0 | 5.72 | 5.38 | 6.00 | 5.34 | 5.72 |
+| 0 | 17.73 | 18.87 | 16.34 | 17.82 | 17.66 |
+| 1 | 18.92 | 20.00 | 17.57 | 18.95 | 18.85 |
+| 2 | 19.93 | 20.96 | 18.62 | 19.90 | 19.86 |
+| 3 | 20.81 | 21.79 | 19.54 | 20.72 | 20.74 |
+| 4 | 21.58 | 22.51 | 20.36 | 21.44 | 21.51 |
+| 5 | 22.27 | 23.16 | 21.08 | 22.08 | 22.20 |
+| 6 | 22.89 | 23.73 | 21.74 | 22.65 | 22.82 |
+| 7 | 23.45 | 24.25 | 22.34 | 23.16 | 23.38 |
+| span, code 7 over code 0 | 5.73 | 5.39 | 6.00 | 5.34 | 5.72 |
 | smallest step | 0.56 | 0.52 | 0.60 | 0.51 | |
 
 The specification asks for 20 to 26 dB at the top code, a span of at least 3 dB and a gain that rises
-with every code. The model stays 0.10 dB below the transistor chain at every code at tt. Note that its
-fitting deck has the schematic gm and gain_fixed with the extracted capacitance of the core's nets as lumped
-loads, where the chain has the extracted core, and we have not separated this from the fitting error.
+with every code. The model stays 0.07 dB below the transistor chain at every code at tt. Note that its
+fitting deck has the schematic cells with the extracted capacitance of the drawn cells' nets as lumped
+loads, where the chain has the extracted cells, and we have not separated this from the fitting error.
 
 ![gain against code](gain_codes.png)
 
@@ -105,35 +98,35 @@ run by the model testbench, and the model's cascade at the same corner):
 
 | corner | HD3, extracted (dBc) | HD3, model (dBc) | model less extracted (dB) |
 |---|---|---|---|
-| tt | -69.4 | -70.4 | -1.0 |
-| slow | -71.8 | -72.4 | -0.6 |
-| fast | -66.0 | -67.0 | -1.1 |
-| cold_high | -69.5 | -70.6 | -1.1 |
+| tt | -68.9 | -69.0 | -0.1 |
+| slow | -71.2 | -71.0 | 0.3 |
+| fast | -65.4 | -65.8 | -0.5 |
+| cold_high | -68.9 | -69.2 | -0.3 |
 
-The limit is -60 dBc at every corner, and the stretch target of -70 dBc at tt is missed by 0.6 dB. The
-model reads lower than the transistors at every corner, by 1.1 dB at most, which is inside the 3 dB that the
+The limit is -60 dBc at every corner, and the stretch target of -70 dBc at tt is missed by 1.1 dB. The
+model agrees with the transistors within 0.5 dB at every corner, well inside the 3 dB that the
 specification allows at tt.
 
-The output stack now leaves 1.98 mA of each side's current in the cascode instead of 1.67 mA. Against the
-previous `make datasheet` (commit 32895d5, -67.0 dBc at tt and -63.9 dBc at fast, extracted), this lowered
-HD3 by 2.4 dB at tt and 2.1 dB at fast. The notes "Output stack, attempt 3: the cascode current that the Vcb
-limit allows" describe the change, and their section "What holds the stretch row" explains why the last
-0.6 dB is still open.
+Against the previous `make datasheet` (commit a23abbd, the output stack a schematic, -69.4 dBc at tt and
+-66.0 dBc at fast), the drawn output stack raised HD3 by 0.5 to 0.6 dB at every corner. Its wiring puts
+about 56 fF a side on the cascode emitter node, where the schematic estimated 25 fF, and that node's
+capacitance sets the vga's share of HD3 (notes "output stack layout: wiring capacitance of the cascode
+emitter node").
 
 HD3 against the output level at tt comes from the hd_levels testbench (run D2), which runs one transient per
 level, and from the model of run D1 at the measured level:
 
 | output level, extracted (mVpp) | HD3, extracted (dBc) | HD3, model (dBc) |
 |---|---|---|
-| 100.0 | -93.7 | -94.5 |
-| 200.0 | -81.6 | -82.4 |
-| 399.8 | -69.4 | -70.4 |
-| 599.1 | -62.3 | -63.4 |
-| 797.6 | -57.4 | -58.4 |
+| 100.0 | -93.2 | -93.1 |
+| 200.0 | -81.1 | -81.0 |
+| 399.8 | -68.9 | -69.0 |
+| 599.1 | -61.7 | -62.0 |
+| 797.6 | -56.8 | -57.0 |
 
 The model holds one cubic term per stage, fitted at 400 mVpp, so its HD3 rises by 40 dB a decade of level.
-The transistor chain lies 0.8 to 1.1 dB above the model at every level, so it rises at nearly the same
-rate up to 800 mVpp.
+The transistor chain stays within 0.3 dB of the model at every level, so it rises at nearly the same rate
+up to 800 mVpp.
 
 ![HD3 against output level](hd3_level.png)
 
@@ -145,14 +138,14 @@ over its stages at tt (run D1).
 
 | code | tt, extracted (dB) | slow, extracted (dB) | fast, extracted (dB) | cold_high, extracted (dB) | tt, model (dB) |
 |---|---|---|---|---|---|
-| 0 | 9.41 | 9.13 | 9.82 | 8.81 | 9.46 |
-| 1 | 9.09 | 8.84 | 9.46 | 8.53 | 9.13 |
+| 0 | 9.42 | 9.14 | 9.83 | 8.81 | 9.46 |
+| 1 | 9.09 | 8.84 | 9.47 | 8.53 | 9.13 |
 | 2 | 8.86 | 8.63 | 9.22 | 8.33 | 8.90 |
-| 3 | 8.69 | 8.47 | 9.04 | 8.18 | 8.73 |
+| 3 | 8.69 | 8.48 | 9.04 | 8.18 | 8.73 |
 | 4 | 8.56 | 8.35 | 8.91 | 8.06 | 8.60 |
 | 5 | 8.47 | 8.26 | 8.82 | 7.97 | 8.50 |
-| 6 | 8.40 | 8.18 | 8.75 | 7.90 | 8.43 |
-| 7 | 8.35 | 8.14 | 8.71 | 7.85 | 8.39 |
+| 6 | 8.40 | 8.19 | 8.75 | 7.90 | 8.43 |
+| 7 | 8.36 | 8.14 | 8.71 | 7.85 | 8.39 |
 
 The limit is 12 dB at every code. The noise figure is highest at code 0, where the vga gives least gain
 and the stages behind it count most.
@@ -167,14 +160,15 @@ the smallest delay across 1.5 to 1.7 GHz at the top code.
 
 | corner | at 1.6 GHz, top code, extracted (ps) | largest over the codes, extracted (ps) | ripple, extracted (ps) | at 1.6 GHz, model (ps) | ripple, model (ps) |
 |---|---|---|---|---|---|
-| tt | 58.2 | 58.2 | 0.47 | 55.9 | 0.23 |
-| slow | 65.4 | 65.4 | 0.78 | 63.3 | 0.47 |
-| fast | 52.8 | 52.8 | 0.23 | 50.1 | 0.06 |
-| cold_high | 57.0 | 57.0 | 0.32 | 55.0 | 0.13 |
+| tt | 60.8 | 60.8 | 0.47 | 58.4 | 0.23 |
+| slow | 68.0 | 68.0 | 0.78 | 66.1 | 0.47 |
+| fast | 55.5 | 55.5 | 0.22 | 52.3 | 0.06 |
+| cold_high | 59.4 | 59.4 | 0.32 | 57.3 | 0.12 |
 
-The limit is 120 ps at every code. The top code has the most delay at every corner. The model reads 2.0 to
-2.7 ps low, which is of the size that the lumped core capacitance of its fitting deck could explain (not
-checked).
+The limit is 120 ps at every code. The top code has the most delay at every corner. The model reads 1.9 to
+3.2 ps low, which is of the size that the lumped capacitances of its fitting deck could explain (not
+checked). Against the previous `make datasheet` with the output stack a schematic, the drawn stack added
+2.6 ps at tt.
 
 ![group delay against frequency at the top code](group_delay.png)
 
@@ -185,10 +179,10 @@ testbench, run D1):
 
 | corner | power, extracted (mW) |
 |---|---|
-| tt | 69.1 |
-| slow | 63.4 |
-| fast | 74.7 |
-| cold_high | 73.4 |
+| tt | 69.0 |
+| slow | 63.3 |
+| fast | 74.6 |
+| cold_high | 73.3 |
 
 The specification limits the power to 90 mW at tt.
 
@@ -197,18 +191,18 @@ The specification limits the power to 90 mW at tt.
 | part | area | source |
 |---|---|---|
 | core (gm and gain_fixed with their mirrors) | 21547 um2, 116.4 x 185.0 um | extracted: the bounding box of build/layout/core.gds from `make layout` on commit 32895d5, read with KLayout |
-| output stack (vga with its DAC, cascode with its bleed) | 26524 um2, 245.8 x 107.9 um | drawn: output_stack.area_um2 of the lvs check in the CI run of commit d5855da |
-| whole chain | about 78000 um2 (0.08 mm2) | schematic, an estimate |
+| output stack (vga with its DAC, cascode with its bleed) | 26524 um2, 245.8 x 107.9 um | drawn: output_stack.area_um2 of `signoff run signoff/output_stack.toml --only drc,lvs,pex` on commit 10a3c40 |
+| whole chain | about 69000 um2 (0.07 mm2) | the two drawn cells and an estimate for the rest |
 
-The chain's area is still estimated from the schematics, because only the core and the output stack are drawn. Each device was given a
-footprint: 6.7 x 7.11 um for an npn13G2 (the kit's cell), (W/ng + 1 um) x (ng (L + 0.7 um) + 0.7 um) for a
-MOS device, (W + 0.4 um) x (L + 2 um) for an rppd resistor and (W + 1.2 um) x (L + 1.2 um) for a cap_cmim
-capacitor. In the core, the drawn area is 2.98 times the footprints of its devices other than the
-capacitor, which covers wiring, dummies and spacing. The other blocks (bias, ef_in, the vga with its DAC,
-cascode and ef_out) were given the same factor on their devices and their capacitors at their own
-footprint. The quantiser and the pads are not included. The estimate gives bias 6500, ef_in 5000, vga
-27200, cascode 8600 and ef_out 9100 um2, and it will be replaced by the layout's figure when the rest of
-the chain is drawn.
+The chain's area adds the two drawn cells and an estimate for the three blocks that are still schematics.
+Each of their devices was given a footprint: 6.7 x 7.11 um for an npn13G2 (the kit's cell), (W/ng + 1 um)
+x (ng (L + 0.7 um) + 0.7 um) for a MOS device, (W + 0.4 um) x (L + 2 um) for an rppd resistor and
+(W + 1.2 um) x (L + 1.2 um) for a cap_cmim capacitor. In the core, the drawn area is 2.98 times the
+footprints of its devices other than the capacitor, which covers wiring, dummies and spacing, and bias,
+ef_in and ef_out were given the same factor on their devices and their capacitors at their own footprint.
+That gives bias 6500, ef_in 5000 and ef_out 9100 um2. The quantiser and the pads are not included. The
+same estimate had given 35800 um2 for the vga and the cascode, against the 26524 um2 that the output stack
+takes drawn.
 
 ## Model figures
 
@@ -221,18 +215,19 @@ tones on a 20 MHz grid across 1.5 to 1.7 GHz. At every corner the worst pair is 
 
 | corner | gain (dB) | HD3 at 400 mVpp (dBc) | IM3, worst in band (dBc) | NF, worst code (dB) | group delay at 1.6 GHz (ps) | group-delay ripple (ps) |
 |---|---|---|---|---|---|---|
-| tt | 23.40 | -70.4 | -73.4 | 9.46 | 55.9 | 0.23 |
-| slow | 24.17 | -72.4 | -75.3 | 9.19 | 63.3 | 0.47 |
-| fast | 22.31 | -67.0 | -69.9 | 9.86 | 50.1 | 0.06 |
-| cold_high | 23.11 | -70.6 | -73.4 | 8.85 | 55.0 | 0.13 |
+| tt | 23.38 | -69.0 | -71.8 | 9.46 | 58.4 | 0.23 |
+| slow | 24.15 | -71.0 | -73.7 | 9.19 | 66.1 | 0.47 |
+| fast | 22.30 | -65.8 | -68.7 | 9.86 | 52.3 | 0.06 |
+| cold_high | 23.10 | -69.2 | -71.9 | 8.85 | 57.3 | 0.12 |
 
 The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. The
 testbench fits each cubic again at twice the amplitude and checks that it keeps the sign of the first fit,
 and all four checked stages passed at every corner (notes "model: the sign check of ef_out", section Fix).
 The model's share of HD3 by stage shows where the distortion comes from. At tt the gm stage gives
--71.1 dBc, ef_out -75.2 dBc, the vga -75.7 dBc, gain_fixed -83.6 dBc and ef_in -114.3 dBc, and the shares
-add as phasors. The vga's share was -71.4 dBc in the previous `make datasheet`, so with the redesigned
-output stack the gm stage sets most of the chain's HD3.
+-71.2 dBc, the vga -74.0 dBc, ef_out -75.3 dBc, gain_fixed -82.0 dBc and ef_in -114.5 dBc, and the shares
+add as phasors. The vga's share was -75.7 dBc in the previous `make datasheet` with the output stack a
+schematic, so the drawn stack's wiring raised it by 1.7 dB, and the gm stage still sets most of the
+chain's HD3.
 
 ## Not covered yet
 

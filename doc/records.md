@@ -8,42 +8,59 @@ to them, and each names its commit. Failures are listed here too.
 ## The output stack drawn
 
 The vga with its DAC and the cascode with its bleed are one drawn cell, output_stack (README section
-"Output stack layout"). Its wiring puts 55.5 / 55.2 fF on the cascode emitter nodes, against the 25 fF a
+"Output stack layout"). Its wiring puts 55.8 / 55.5 fF on the cascode emitter nodes, against the 25 fF a
 side that the schematic estimated, and 100 fF on each input, 182 fF on TAIL and 105 fF on DUMP. The columns
 before come from the section below (commit c5e5a2e, the output stack a schematic).
 
-| corner | gain before | gain | HD3 before | HD3 | source |
-|---|---|---|---|---|---|
-| tt | 23.50 dB | 23.45 dB | -69.4 dBc | -68.9 dBc | CI run of d5855da |
-| slow | 24.30 dB | 24.25 dB | -71.8 dBc | -71.2 dBc | CI run of d5855da |
-| fast | 22.38 dB | 22.34 dB | -66.0 dBc | -65.4 dBc | CI run of d5855da |
-| cold_high | 23.20 dB | 23.16 dB | -69.5 dBc | -68.9 dBc | CI run of d5855da |
-| fast_low | 22.29 dB | 22.25 dB | -65.2 dBc | -64.7 dBc | crossings on 5ddb98f |
-| slow_high | 24.37 dB | 24.33 dB | | | crossings on 5ddb98f |
-| slow_passives_fast | 23.09 dB | 23.05 dB | | | crossings on 5ddb98f |
-| fast_passives_slow | 23.64 dB | 23.60 dB | | | crossings on 5ddb98f |
+| corner | gain before | gain | HD3 before | HD3 |
+|---|---|---|---|---|
+| tt | 23.50 dB | 23.45 dB | -69.4 dBc | -68.9 dBc |
+| slow | 24.30 dB | 24.25 dB | -71.8 dBc | -71.2 dBc |
+| fast | 22.38 dB | 22.34 dB | -66.0 dBc | -65.4 dBc |
+| cold_high | 23.20 dB | 23.16 dB | -69.5 dBc | -68.9 dBc |
+| fast_low | 22.29 dB | 22.25 dB | -65.2 dBc | -64.7 dBc |
+| slow_high | 24.37 dB | 24.33 dB | | |
+| slow_passives_fast | 23.09 dB | 23.05 dB | | |
+| fast_passives_slow | 23.64 dB | 23.60 dB | | |
 
-The crossing corners come from `signoff sim benches/crossings.toml hd --corner tt,fast,fast_low --samples 0
--j 3` and `signoff sim benches/crossings.toml codes --corner fast_low,slow_high,slow_passives_fast,
-fast_passives_slow --samples 0 -j 4` on commit 5ddb98f, whose extracted netlists equal those of d5855da
-(the later commits moved drawing helpers into a shared file and changed no shape). The hd run on 5ddb98f
-gave the same HD3 at tt and fast as the CI run to 0.01 dB. The gain keeps 1.67 dB to the top limit
-(slow_high) and 2.25 dB to the bottom one (fast_low).
+The figures with both cells drawn come from commit 10a3c40: the locked corners from the hd and codes runs
+inside the model testbench of `make datasheet` (build/signoff/datasheet), the other four from
+`signoff sim benches/crossings.toml hd --corner tt,fast,fast_low --samples 0 -j 3` (run
+build/runs/dumpfix/chain, -64.66 dBc at fast_low) and `signoff sim benches/crossings.toml codes --corner
+fast_low,slow_high,slow_passives_fast,fast_passives_slow --samples 0 -j 3` (run build/runs/dumpfix/codes).
+They equal those of the CI run of d5855da and of the crossing runs on 5ddb98f within 0.01 dB, because
+10a3c40 changed only the far crossings of the dump collectors (0.3 fF a side, notes "output stack layout:
+wiring capacitance of the cascode emitter node"). The gain keeps 1.67 dB to the top limit (slow_high)
+and 2.25 dB to the bottom one (fast_low).
 
 HD3 lost 0.5 to 0.6 dB at every corner, the cost of the extra wiring on the cascode emitter node. A first
 draft of the layout carried 58.7 / 58.4 fF there and gave -68.8 dBc at tt, -65.3 at fast and -64.5 at
 fast_low (`signoff sim signoff/emblin.toml hd codes --corner tt` and `signoff sim benches/crossings.toml hd
---corner fast,fast_low` on commit a62f6dd). The recorded layout attempt on the LOAD buses (notes "output
-stack layout: wiring capacitance of the cascode emitter node") took off 3.2 fF a side and 0.1 dB. The
-stretch target at tt misses by 1.1 dB and the -65 dBc target at fast_low by 0.3 dB, and both stay open.
-The model puts the vga term at -73.5 dBc at tt on the first draft (`signoff sim signoff/emblin.toml model
---corner tt` on a62f6dd), against -75.7 dBc with the schematic stack, and agrees with the transistor
-chain within 0.08 dB in the CI run.
+--corner fast,fast_low` on commit a62f6dd). Two recorded layout attempts followed. The first, on the LOAD
+buses, took off 3.2 fF a side and 0.1 dB. The second moved the bleed row out of the channel between the
+pair rows (commit 971d790, not kept): the plain wiring fell by 5.8 fF a side, but the mutual capacitance
+of the two buses doubled, and HD3 moved by 0.01 dB at most at tt, fast and fast_low. The note gives both
+attempts and why the floorplan leaves no third. The stretch target at tt misses by 1.1 dB and the
+-65 dBc target at fast_low by 0.34 dB, and both stay open. The model puts the vga term at -74.0 dBc at
+tt (make datasheet on 10a3c40), against -75.7 dBc with the schematic stack, and agrees with the
+transistor chain within 0.09 dB there.
 
-The 20 seeds at tt in the CI run give HD2 of -57.7 dBc at worst (seed 15) and -62.8 dBc median. The
-extracted netlists order the npn13G2 instances anew, so these are new draws and not a comparison with the
--52.6 dBc of the section below. The 100-seed spread at fast has not been run with both cells drawn: a run
-started on commit 7225417 was stopped after 8 seeds to leave the machine to CI, and its figures are not used.
+### HD2 under mismatch with both cells drawn
+
+`make hd2-spread JOBS=5` on commit 5dd0f6e (run build/signoff/hd2-spread, 51 minutes, 251 CPU minutes)
+ran the hd testbench with 100 mismatch seeds at fast, and `python -m measure.spread` read it. Every seed
+converged. The extracted netlists order the npn13G2 instances anew, so these are new draws and not the
+draws of the column before (commit c5e5a2e, the output stack a schematic). 10a3c40 adds no instance, so
+its seeds draw the same areas.
+
+| sweep | HD2 rms | HD2 worst (seed), median | three worst seeds | largest Vce | smallest Vcb | smallest bleed Vsd | HD3 range |
+|---|---|---|---|---|---|---|---|
+| 100 seeds at fast, output stack a schematic | -60.28 dBc | -50.90 (15), -63.25 dBc | | | | | |
+| 100 seeds at fast, both cells drawn | -59.81 dBc | -50.10 (80), -62.82 dBc | 80, 33 (-52.16), 24 (-52.83) | 1.215 V | -0.468 V | 0.783 V | -66.3 to -65.1 dBc |
+
+The rms misses the -62 dBc target by 2.2 dB, and the worst seed keeps 0.1 dB to the -50 dBc of the
+locked row, which is judged at tt (-57.7 dBc worst of 20 in the CI run of d5855da). The 20 seeds at tt
+in that run give -62.8 dBc median. The area replay of seeds 80, 33 and 24 has not been run.
 
 ## The redesigned output stack
 

@@ -122,3 +122,8 @@ The chain now holds 214 npn13G2, because the drawn output stack adds 8 dummies. 
 numbers in the extracted netlist, so the replay sorts them by their nets into the vga's diodes on INP and
 INN, its pair on base INN and INP, the dump quad, the cascode and the dummies, as it does for the core.
 The runs above are on the schematic output stack.
+
+With both cells drawn (`make hd2-spread JOBS=5` on commit 5dd0f6e, doc/records.md, section "HD2 under
+mismatch with both cells drawn") the rms over 100 seeds at fast is -59.81 dBc, the median -62.82 dBc and
+the worst -50.10 dBc (seed 80). Those are new draws, so the 0.5 dB against the schematic stack's -60.28 dBc
+is not a comparison of the same areas, and the replay of the new worst seeds has not been run.
