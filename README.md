@@ -26,7 +26,7 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 ## Results
 
 Every chain testbench simulates both drawn cells extracted (capacitance only) inside the schematic chain.
-The chain figures below come from the CI run of commit d5855da (`.ci/run` on a fresh clone, `signoff run
+The chain figures below come from the CI run of commit 7fea99a (`.ci/run` on a fresh clone, `signoff run
 signoff/emblin.toml`, SIGNOFF PASS), whose four locked corners and 20 mismatch seeds at tt are the
 specification's. The figures before the output stack was drawn (commit c5e5a2e) are in doc/records.md.
 The limits are the specification's.
@@ -47,19 +47,21 @@ The limits are the specification's.
 | lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.86 / 1.18 ohm | 4.86 / 1.18 ohm slow | above 0 | both cells extracted, gm to gain_fixed and vga to cascode on schematic copies |
 | gain from a supply ramp, transient FFT | 23.44 dB, all 7 code steps rise | 22.29 dB fast | 20 to 26 dB, 7 steps | both cells extracted |
 
-The drawn output stack puts 55.5 fF a side of wiring on the cascode emitter node, against the 25 fF that
+The drawn output stack puts 55.8 fF a side of wiring on the cascode emitter node, against the 25 fF that
 the schematic estimated, so HD3 lost about 0.5 dB: -69.4 to -68.9 dBc at tt, -66.0 to -65.4 dBc at fast
 and -65.2 to -64.7 dBc at fast_low (`signoff sim benches/crossings.toml hd --corner tt,fast,fast_low` on
-the layout of commit 5ddb98f, whose extracted netlist equals that of d5855da). One recorded layout
-attempt took that wiring down from 58.7 fF (notes "output stack layout: wiring capacitance of the cascode
-emitter node"). The stretch target of -70 dBc at tt and the output stack's -65 dBc target at fast_low stay
-open in signoff/pending. Over the four crossing corners (`signoff sim benches/crossings.toml codes` on the
-same layout) the gain runs from 22.25 dB (fast_low) to 24.33 dB (slow_high), 1.67 dB from the top limit.
-The extracted netlists order the npn13G2 instances anew, so the 20 seeds at tt are new draws, and their
-worst of -57.7 dBc is not a before-and-after comparison. The spread over 100 seeds at fast has not been run
-with both cells drawn.
+commit 10a3c40, run build/runs/dumpfix/chain). Two recorded layout attempts on that wiring gained 0.1 dB
+and 0.01 dB, and the notes "output stack layout: wiring capacitance of the cascode emitter node" show why
+this floorplan has no layout lever left. The stretch target of -70 dBc at tt and the output stack's
+-65 dBc target at fast_low stay open in signoff/pending. Over the four crossing corners (`signoff sim
+benches/crossings.toml codes` on the same commit) the gain runs from 22.25 dB (fast_low) to 24.33 dB
+(slow_high), 1.67 dB from the top limit. The extracted netlists order the npn13G2 instances anew, so the
+20 seeds at tt are new draws, and their worst of -57.7 dBc is not a before-and-after comparison. Over 100
+seeds at fast (`make hd2-spread` on commit 5dd0f6e) the rms HD2 is -59.81 dBc, the median -62.82 dBc and
+the worst -50.10 dBc, against -60.28 dBc rms with the output stack a schematic (other draws), so the
+-62 dBc target of our own stays open (doc/records.md).
 
-The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit d5855da):
+The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit 7fea99a):
 DRC and LVS clean, and four rows from the core testbench, which drives the extracted core through ef_in
 from the 200 ohm source and loads it with the schematic vga and the rest of the schematic chain. Its
 limits were derived from the chain rows before the core was drawn (doc/core_limits.md).
@@ -81,7 +83,7 @@ were derived from the chain rows before any extracted figure of the stack existe
 |---|---|---|---|
 | current gain from the core's output to the R_L node at 1.6 GHz, top code | 1.63 dB | 1.73 dB slow, 1.46 dB fast | -0.8 to 3.5 dB |
 | its -3 dB bandwidth | 16.1 GHz | 14.9 GHz slow | at least 3.1 GHz |
-| its group delay at 1.6 GHz, worst code | 14.3 ps | 15.6 ps slow | at most 73.9 ps |
+| its group delay at 1.6 GHz, worst code | 14.4 ps | 15.6 ps slow | at most 73.9 ps |
 | its span over the eight codes | 5.73 dB | 5.34 dB cold_high | at least 3.01 dB |
 | its smallest step between codes | 0.56 dB | 0.51 dB cold_high | at least 0.01 dB |
 | HD3 of its output current at the chain's 400 mVpp level | -67.9 dBc | -65.3 dBc fast | at most -63.2 dBc |
@@ -91,12 +93,12 @@ Unlocked figures of the vce and startup testbenches, at every corner, and the se
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench in the CI run of commit d5855da, and every transistor figure beside them is the chain with
+its testbench in the CI run of commit 7fea99a, and every transistor figure beside them is the chain with
 both cells drawn.
 
 | model figure | tt | worst corner | limit |
 |---|---|---|---|
-| the model's HD3 less the transistor chain's, magnitude | 0.08 dB | | at most 3 dB, at tt |
+| the model's HD3 less the transistor chain's, magnitude | 0.09 dB | | at most 3 dB, at tt |
 | the model's chain HD3 at 400 mVpp out, top code | -69.0 dBc | -65.8 dBc fast | at most -60 dBc |
 | the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -71.8 dBc | -68.7 dBc fast | at most -65 dBc (stretch) |
 
@@ -194,29 +196,33 @@ Densities): the DAC's TAIL bus is 2.4 um of metal4 for at most 4.3 mA on each si
 TAIL straps 2.2 um of metal5 for 4 mA each, the DUMP strap 2.4 um for 4.3 mA, the DAC's GND buses 2 um
 of metal3 for 4 mA each, and the bleed source lines 1.2 um of metal2 for 2.02 mA. The LOAD buses are
 1.4 um of metal4 where the cascodes' 2 mA enter and 1.2 um up to the dump quad (2.3 mA at most over the
-codes and the bias spread), and then narrow in steps
-of 0.7, 0.6 and 0.4 um toward the right end, where they carry at most 1.35, 1.2 and 0.75 mA.
+codes and the bias spread), and then narrow in steps of 0.7, 0.6 and 0.4 um toward the right end, where
+they carry at most 1.35, 1.2 and 0.75 mA. A dump collector carries up to 0.6 mA at code 0, so its
+crossing to the far bus has two via2 cuts and 0.3 um of metal3, where a pair collector (0.17 mA) has one
+cut and 0.2 um.
 
-The figures come from commit 5ddb98f, by `signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1`
-(area, wiring) and the extracted netlist (capacitance per net, to GND and to every other net).
+The figures come from commit 10a3c40, by `signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1`
+(run build/runs/dumpfix/check, area) and its extracted netlist (capacitance per net, to GND and to every
+other net).
 
 | figure | value |
 |---|---|
 | DRC (KLayout, the kit's deck) | no errors |
 | LVS (Magic and netgen) | match |
 | size | 245.8 x 107.9 um, 26524 um2 |
-| wiring capacitance, all nets | 1602 fF |
-| LOADP, LOADN | 55.5 / 55.2 fF, of which 24.0 / 23.4 fF to GND and 3.5 fF between them (schematic estimate 25 fF a side) |
-| INP, INN | 100.2 / 99.7 fF, of which 28.0 fF between them |
+| wiring capacitance, all nets | 1603 fF |
+| LOADP, LOADN | 55.8 / 55.5 fF, of which 24.0 / 23.4 fF to GND and 3.6 fF between them (schematic estimate 25 fF a side) |
+| INP, INN | 100.3 / 99.8 fF, of which 28.0 fF between them |
 | OUTP, OUTN | 2.8 fF each |
-| TAIL | 182.3 fF, of which 16.4 fF to DUMP |
-| DUMP | 104.6 fF |
-| stack HD3, extracted, fast / tt | -65.29 / -67.92 dBc (-65.17 / -67.80 dBc on commit a62f6dd) |
+| TAIL | 182.5 fF, of which 16.4 fF to DUMP |
+| DUMP | 104.7 fF |
+| stack HD3, extracted, fast / tt | -65.27 / -67.89 dBc (-65.17 / -67.80 dBc on commit a62f6dd) |
 
-The stack HD3 comes from `signoff sim signoff/output_stack.toml output_stack --corner fast` (and
-`--corner tt`) on the extracted cell. The notes "output stack layout: wiring capacitance of the cascode
-emitter node" give every draft of the LOAD wiring, from the first at 68.9 fF a side to this one, and
-why the rest stays with this floorplan.
+The stack HD3 comes from `signoff sim signoff/output_stack.toml output_stack --corner tt,fast` on the
+extracted cell (run build/runs/dumpfix/stack). The notes "output stack layout: wiring capacitance of the
+cascode emitter node" give every draft of the LOAD wiring, from the first at 68.9 fF a side to this one,
+the second attempt with the bleed row out of the channel (not kept, because the mutual capacitance of the
+two buses took back what the shorter crossings saved), and why the rest stays with this floorplan.
 
 ![output stack layout](doc/output_stack_layout.png)
 
@@ -282,17 +288,15 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 | `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (benches/replay.py), with `RUN`, `CORNER` and `SEEDS` |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit d5855da with
-an empty HOME it took 48 min 56 s on this machine's 8 cores: pytest (201 cases), then `signoff run` on
-signoff/core.toml (SIGNOFF PASS, the layout fault caught), on signoff/emblin.toml (SIGNOFF PASS, all 17
-rows met at every corner, the DAC and the model faults caught; the spec group took 1991 s and the faults
-520 s) and on signoff/output_stack.toml (SIGNOFF PASS, DRC and LVS clean, its six rows met, its layout
-fault caught), then the open items. Up to two other ngspice runs (an area replay) shared the machine for part of that
-run. The chain's testbenches became slower with the drawn output stack in them (the spec group took 539 s
-on commit 6fcf2b7), and the project's target of 30 minutes is missed, an open item (notes "Chain: CI time
-with the drawn output stack"). Since then every deck runs ngspice on one thread, which cut the CPU time of
-one hd run by a third, but the clean-clone run of commit 1efd29f still took 46 min 33 s (every configuration
-SIGNOFF PASS), so the target stays open.
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 7fea99a beside
+the project's shared folder, with an empty HOME and nothing else running on this machine's 8 cores, it
+took 25 min 39 s and 145 CPU minutes (user and system time of the whole run, builds and pytest included):
+pytest (201 cases), then `signoff run` on signoff/core.toml (SIGNOFF PASS, the layout fault caught), on
+signoff/emblin.toml (SIGNOFF PASS, all 17 rows met at every corner, the DAC and the model faults caught;
+the spec group took 930 s and the faults 373 s) and on signoff/output_stack.toml (SIGNOFF PASS, DRC and
+LVS clean, its six rows met, its layout fault caught), then the open items. The earlier clean-clone runs
+of 48 min 56 s (commit d5855da) and 46 min 33 s (commit 1efd29f) shared the machine with other
+simulations (notes "Chain: CI time with the drawn output stack").
 
 ## Tools
 

@@ -35,3 +35,10 @@ Every testbench deck now sets `num_threads=1` in its control block, which the pr
 ask for anyway. The figures do not move (the codes testbench at tt gave the CI run's span, smallest step
 and group delay to the last printed digit). The clean-clone run of commit 1efd29f then took 46 min 33 s (spec group 1793 s), only 5 % less, so
 the cause is still open and merging the fingers is the next step.
+
+## Timed on an idle machine
+
+Both runs above shared the machine with other simulations (an area replay and helpers' runs), which
+signoff's pool of one worker a core cannot see. A fresh clone of commit 7fea99a, with an empty HOME and
+nothing else running, took 25 min 39 s and 145 CPU minutes for the whole `.ci/run` (the emblin spec group
+930 s, its faults 373 s), so CI is inside its 30 minutes on 8 cores. The fingers were not merged.
