@@ -30,7 +30,7 @@ build/runs/dumpfix/chain, -64.66 dBc at fast_low) and `signoff sim benches/cross
 fast_low,slow_high,slow_passives_fast,fast_passives_slow --samples 0 -j 3` (run build/runs/dumpfix/codes).
 They equal those of the CI run of d5855da and of the crossing runs on 5ddb98f within 0.01 dB, because
 10a3c40 changed only the far crossings of the dump collectors (0.3 fF a side, notes "output stack layout:
-wiring capacitance of the cascode emitter node"). The gain keeps 1.67 dB to the top limit (slow_high)
+current in the dump collectors' crossings"). The gain keeps 1.67 dB to the top limit (slow_high)
 and 2.25 dB to the bottom one (fast_low).
 
 HD3 lost 0.5 to 0.6 dB at every corner, the cost of the extra wiring on the cascode emitter node. A first

@@ -38,7 +38,7 @@ the cause is still open and merging the fingers is the next step.
 
 ## Timed on an idle machine
 
-Both runs above shared the machine with other simulations (an area replay and helpers' runs), which
+Both runs above shared the machine with other simulations (an area replay during the first), which
 signoff's pool of one worker a core cannot see. A fresh clone of commit 7fea99a, with an empty HOME and
 nothing else running, took 25 min 39 s and 145 CPU minutes for the whole `.ci/run` (the emblin spec group
 930 s, its faults 373 s), so CI is inside its 30 minutes on 8 cores. The fingers were not merged.

@@ -180,8 +180,8 @@ the specification and of benches/crossings.toml gave 1.90 to 2.05 mA from the ca
 
 The far crossings of the dump collectors carry up to 0.6 mA at code 0 (0.54 mA nominal), so in
 attempt 2 they have two via2 cuts and a 0.3 um metal3 line. The landed layout had one cut and
-0.2 um, which allow 0.4 mA, and takes the same crossing since (section "The dump collectors'
-crossings" below).
+0.2 um, which allow 0.4 mA, and takes the same crossing since (notes "output stack layout: current
+in the dump collectors' crossings").
 
 ### Capacitance
 
@@ -275,33 +275,6 @@ apart have 1.24 fF between them and 5.0 fF each to ground, against 6.8 fF for a 
 the mutual capacitance, counted twice, eats what the shorter crossings save. To save 5 fF a side,
 the bleed array would have to cost under 11 fF with the narrow channel, of which its drain strips
 alone take 2.8 fF and the bus that reaches them about 4.5 fF.
-
-## The dump collectors' crossings
-
-Attempt 2 showed that the far crossings of the dump collectors broke the kit's current densities
-in the landed layout. At code 0 seven of the 13 DAC units (4.3 mA) are steered into the dump quad,
-whose eight devices then carry 0.54 mA each, and up to 0.6 mA over the bias spread. A far dump
-collector reached the other side's bus through one via2 cut and a 0.2 um metal3 line, which allow
-0.4 mA. Both now carry the current as in attempt 2: two via2 cuts side by side on a 0.8 um pad
-and 0.3 um of metal3 (0.6 mA), on the floorplan of 5dd0f6e. The other far collectors keep one
-cut, because a pair device carries at most 0.17 mA.
-
-The wider crossings put 0.3 fF more on each side (LOADP / LOADN 55.8 / 55.5 fF from
-`signoff extract signoff/output_stack.toml output_stack`). DRC found no errors and LVS matched
-(`signoff run signoff/output_stack.toml --only drc,lvs,pex -j 1 --out build/runs/dumpfix/check`),
-and HD3 did not move by more than 0.02 dB:
-
-| run | corner | before, commit 5dd0f6e (attempt 2's baseline runs) | after, commit 10a3c40 |
-|---|---|---|---|
-| stack testbench, extracted | tt | -67.90 dBc | -67.89 dBc |
-| stack testbench, extracted | fast | -65.27 dBc | -65.27 dBc |
-| chain, both cells extracted | tt | -68.91 dBc | -68.90 dBc |
-| chain, both cells extracted | fast | -65.41 dBc | -65.40 dBc |
-| chain, both cells extracted | fast_low | -64.67 dBc | -64.66 dBc |
-
-The after column comes from `signoff sim signoff/output_stack.toml output_stack --corner tt,fast`
-(run build/runs/dumpfix/stack) and `signoff sim benches/crossings.toml hd --corner tt,fast,fast_low
---samples 0` (run build/runs/dumpfix/chain).
 
 ## Why there is no third attempt
 
