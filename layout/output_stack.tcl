@@ -13,53 +13,6 @@ proc stackbox {x1 y1 x2 y2 from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x1 $y1 $x2 $y2 }
 }
 
-# Horizontal metal3 buses, listed top down as {net width}, 0.4 um apart, with {gap height} for
-# more space. Each bus is drawn at the end from its first tap to its last, and a stub stops at
-# its own bus.
-proc channel {name top buses} {
-    global bus span lanes
-    set y $top
-    foreach item $buses {
-        lassign $item net width
-        if {$net eq "gap"} {
-            set y [expr {$y - $width}]
-            continue
-        }
-        set bus($name,$net) [list [expr {$y - $width}] $y]
-        lappend lanes [list $name $net]
-        set y [expr {$y - $width - 0.4}]
-    }
-    set span($name) [list [expr {$y + 0.4}] $top]
-    return [expr {$y + 0.4}]
-}
-
-proc reach {name net x1 x2} {
-    global extent
-    if {[info exists extent($name,$net)]} {
-        lassign $extent($name,$net) a b
-        set x1 [expr {min($a, $x1)}]
-        set x2 [expr {max($b, $x2)}]
-    }
-    set extent($name,$net) [list $x1 $x2]
-}
-
-proc stubend {name net y} {
-    global bus span
-    lassign $span($name) b1 b2
-    set above [expr {$y > $b2}]
-    lassign $bus($name,$net) b1 b2
-    return [expr {$above ? $b1 : $b2}]
-}
-
-# metal2 stub from y into the channel, with a via2 onto its own bus
-proc stub {name net x half y} {
-    global bus
-    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [stubend $name $net $y]
-    lassign $bus($name,$net) b1 b2
-    via 2 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
-    reach $name $net [expr {$x - $half}] [expr {$x + $half}]
-}
-
 # metal3 bus of a channel carried up to metal5 over an area, for a strap that runs past it
 proc land5 {name net x1 x2} {
     global bus
@@ -69,32 +22,7 @@ proc land5 {name net x1 x2} {
     reach $name $net $x1 $x2
 }
 
-proc buses {} {
-    global bus lanes extent
-    foreach lane $lanes {
-        lassign $lane name net
-        if {![info exists extent($name,$net)]} { error "bus $net of channel $name has no tap" }
-        lassign $extent($name,$net) x1 x2
-        lassign $bus($name,$net) y1 y2
-        rect metal3 $x1 $y1 $x2 $y2
-    }
-}
-
-# HBT helpers (dir 1 upright, -1 flipped), as in layout/core.tcl
-
-# Dummy HBT: collector, base and emitter on metal1, tied to contacts on its own
-# substrate ring, so every terminal is on the substrate (GND).
-proc hdummy {x y dir} {
-    foreach s {-1 1} {
-        rect metal1 [expr {$x + $s * 1.35}] [expr {$y - 1.25 * $dir}] [expr {$x + $s * 1.75}] [expr {$y + 1.26 * $dir}]
-        rect metal1 [expr {$x + $s * 0.9}] [expr {$y + 1.02 * $dir}] [expr {$x + $s * 1.75}] [expr {$y + 1.26 * $dir}]
-        rect metal1 [expr {$x + $s * 0.9}] [expr {$y - 1.25 * $dir}] [expr {$x + $s * 1.75}] [expr {$y - 1.01 * $dir}]
-        rect metal1 [expr {$x + $s * 0.3}] [expr {$y - 0.1}] [expr {$x + $s * 3.0}] [expr {$y + 0.1}]
-        rect psd [expr {$x + $s * 2.68}] [expr {$y - 1.3}] [expr {$x + $s * 3.12}] [expr {$y + 1.3}]
-        rect psc [expr {$x + $s * 2.82}] [expr {$y - 1.1}] [expr {$x + $s * 2.98}] [expr {$y + 1.1}]
-        rect metal1 [expr {$x + $s * 2.77}] [expr {$y - 1.15}] [expr {$x + $s * 3.03}] [expr {$y + 1.15}]
-    }
-}
+# HBT helpers (dir 1 upright, -1 flipped)
 
 # Collector of a device: metal1 out from the pad, then two via1 cuts and a stub only as wide
 # as the cuts. The pad lies 0.25 um from the emitter's metal2, and metal2 across the full pad
@@ -102,15 +30,6 @@ proc hdummy {x y dir} {
 proc collector {x y dir} {
     rect metal1 [expr {$x - 0.45}] [expr {$y + 1.02 * $dir}] [expr {$x + 0.45}] [expr {$y + 1.8 * $dir}]
     via 1 [expr {$x - 0.45}] [expr {$y + 1.45 * $dir}] [expr {$x + 0.45}] [expr {$y + 1.8 * $dir}]
-}
-
-proc base {x y dir s} {
-    set x1 [expr {$x + $s * 0.6}]
-    set x2 [expr {$x + $s * 1.0}]
-    rect metal1 $x1 [expr {$y - 1.01 * $dir}] $x2 [expr {$y - 1.9 * $dir}]
-    via 1 $x1 [expr {$y - 1.5 * $dir}] $x2 [expr {$y - 1.9 * $dir}]
-    rect metal2 $x1 [expr {$y - 1.5 * $dir}] [expr {$x + $s * 1.8}] [expr {$y - 1.9 * $dir}]
-    return [expr {$x + $s * 1.6}]
 }
 
 # diode: base and collector joined round both sides of the emitter
