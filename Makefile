@@ -107,7 +107,7 @@ REPLAY_OUT ?= build/area-replay
 
 area-replay: setup
 	@test -n "$(RUN)" || { echo "area-replay needs RUN=FOLDER of a signoff run with samples"; exit 1; }
-	$(PYTHON) benches/replay.py $(RUN) --corner $(CORNER) --seeds "$(SEEDS)" --out $(REPLAY_OUT) $(if $(JOBS),-j $(JOBS)) $(if $(VGA_PARTS),--vga-parts)
+	$(PYTHON) -m measure.replay $(RUN) --corner $(CORNER) --seeds "$(SEEDS)" --out $(REPLAY_OUT) $(if $(JOBS),-j $(JOBS)) $(if $(VGA_PARTS),--vga-parts)
 
 # The datasheet: runs its testbenches (benches/datasheet.toml) at the locked corners, hd_levels at tt
 # alone, and generates the PNGs of doc/ from them with doc/plots.py. By hand, never in CI.

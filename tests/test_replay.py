@@ -1,14 +1,9 @@
-import importlib.util
-
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_raw
+from conftest import write_raw
+from measure import replay
 from measure.harmonics import MeasurementError
-
-spec = importlib.util.spec_from_file_location("replay", ROOT / "benches" / "replay.py")
-replay = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(replay)
 
 TONE = 1.6e9
 

@@ -11,11 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from measure import harmonics, netlist, post, rawfile, spread  # noqa: E402
-from measure.harmonics import MeasurementError  # noqa: E402
+from . import harmonics, netlist, post, rawfile, spread
+from .harmonics import MeasurementError
 
 TOP_INSTANCE = "xdut"
 KIT_DEVICE = "npn13g2"
@@ -427,7 +424,7 @@ def write_csv(path, results):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="benches/replay.py", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m measure.replay", description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff run folder of the hd testbench with samples")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--seeds", default="", help="seeds to replay, the three worst of the run if none, or all")

@@ -285,7 +285,7 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 | `make crossings` | runs the shortest testbenches at the corners that the specification's ranges allow beyond the locked four (benches/crossings.toml) |
 | `make vce-seeds` | runs the hd testbench with the 20 mismatch seeds at slow, cold_high, fast and fast_low (`SEED_CORNERS` picks fewer, `JOBS` limits the cores) |
 | `make hd2-spread` | runs the hd testbench with 100 mismatch seeds at fast and prints the rms, median and worst of their HD2 (measure/spread.py) |
-| `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (benches/replay.py), with `RUN`, `CORNER` and `SEEDS` |
+| `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (measure/replay.py), with `RUN`, `CORNER` and `SEEDS` |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
 
 CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 7fea99a beside

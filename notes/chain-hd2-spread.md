@@ -26,7 +26,7 @@ and 81 to 100 is -54.3, -51.4, -55.1 and -53.1 dBc, which is how far a maximum o
 
 ## Per-block area replay
 
-The replay (benches/replay.py, `make area-replay`) runs the seed's own deck up to its transient (the AC
+The replay (measure/replay.py since it moved beside the measurement code, benches/replay.py in the commands below; `make area-replay`) runs the seed's own deck up to its transient (the AC
 run, alterparam and reset) and prints the area of each of the 206 npn13G2 with `show`. Brackets in
 instance names must be escaped (`show q.xdut.xin.xqp\[0\].qnpn13g2 : area`), because show reads a bracket
 as an index. On seed 1 the areas were the same before and after reset (build/runs/h2/probe). Each replay then runs the hd
