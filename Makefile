@@ -50,8 +50,19 @@ test: pytest signoff pending
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time of the sign-off runs (their simulations, extractions and fault builds) is the user and
+# system time of the recipe shell's children. `times` must run in that shell itself, because a
+# subshell starts from zero, so it writes to a file.
+CPU_TIMES := build/signoff/cpu-times
+
 signoff: setup
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; before=0; mkdir -p build/signoff; for config in $(CONFIGS); do signoff run $$config || status=1; \
+	  times > $(CPU_TIMES); after=$$(awk 'NR == 2 { split($$1, user, "m"); split($$2, sys, "m"); \
+	    printf "%.1f", user[1] * 60 + user[2] + sys[1] * 60 + sys[2] }' $(CPU_TIMES)); \
+	  [ -n "$$after" ] || { echo "the shell's CPU times are unreadable: $$(cat $(CPU_TIMES))"; status=1; after=$$before; }; \
+	  awk -v after=$$after -v before=$$before -v config=$$config \
+	    'BEGIN { printf "CPU time of %s: %.1f minutes\n", config, (after - before) / 60 }'; before=$$after; done; \
+	  awk -v total=$$before 'BEGIN { printf "CPU time of the sign-off runs: %.1f minutes (budget 120)\n", total / 60 }'; exit $$status
 
 # The drawn cells. Magic's exit code says nothing about errors in the script, so the GDS is
 # removed first and must exist afterwards.
