@@ -12,15 +12,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import noise, post, rawfile  # noqa: E402
+from measure import harmonics, noise, post, rawfile  # noqa: E402
 from measure.harmonics import MeasurementError  # noqa: E402
 from model import cascade, fit  # noqa: E402
 from model.stage import ModelError  # noqa: E402
 
 TONE = 1.6e9
+# cycles of the tone in the fit deck's transients
+FIT_CYCLES = 4
 OUTPUT_PEAK = 0.2
 BAND = (1.5e9, 1.7e9)
 IM3_STEP = 20e6
+# tone pairs of the transistor two-tone run, 100 MHz apart so that 10 ns holds whole cycles of every product
+PAIRS = [(1.5e9, 1.6e9), (1.6e9, 1.7e9)]
 SOURCE_OHMS = 200.0
 CODES = 8
 TOP = CODES - 1
@@ -86,14 +90,17 @@ def simulate(deck, folder, header, netlist):
 # stage fits
 
 def fit_stages(folder):
-    """The five stages at every code: responses and noise per code, cubics from the top code's transient,
-    and the harmonics at every port of the transient at twice the amplitude."""
+    """The five stages at every code: responses and noise per code, cubics from the top code's transient
+    and in-band cubics from its compression at twice the amplitude, and the harmonics at every port of
+    that second transient."""
     sweeps = post.plots_named(folder / "model_ac.raw", "AC", CODES)
     noises = post.plots_named(folder / "model_noise.raw", "Noise Spectral", CODES)
     transients = post.plots_named(folder / "model_tran.raw", "Transient", 2)
     devices = noise.listed_devices(folder / "model_devices.txt")
-    tones, high_tones = ([post.tone_amplitudes(plot, signal) for signal in ports(plot)] for plot in transients)
+    tones, high_tones = ([post.tone_amplitudes(plot, signal, cycles=FIT_CYCLES) for signal in ports(plot)] for plot in transients)
     level_ratio = abs(high_tones[-1][0] / tones[-1][0])
+    band_cubics = [fit.band_cubic(tones[index][0], tones[index + 1][0], high_tones[index][0], high_tones[index + 1][0])
+                   for index in range(len(STAGES))]
     if not check_levels(tones[-1][0], high_tones[-1][0]):
         high_tones = None
 
@@ -117,9 +124,11 @@ def fit_stages(folder):
         shares.append({group: float((np.interp(TONE, noise_frequency, density) / whole) ** 2) for group, density in groups.items()})
 
     # the cubics come from the top code alone
+    for stage, band in zip(chains[TOP], band_cubics):
+        stage.band_cubic = band
     for stages in chains[:TOP]:
         for stage, top in zip(stages, chains[TOP]):
-            stage.cubic = top.cubic
+            stage.cubic, stage.band_cubic = top.cubic, top.band_cubic
     return chains, shares, high_tones, level_ratio
 
 
@@ -127,7 +136,8 @@ def check_levels(output, high_output):
     """The fitting run must give 400 mVpp within 2 %; True when the second run gives twice that within 2 %.
 
     A chain that compresses at twice the level (a faulty cell) is a result, not a failed run, so a second
-    run off its level only leaves the sign check out, and the testbench prints that it did.
+    run off its level only leaves the sign check out, and the testbench prints that it did. The in-band
+    cubics still come from that run, and then carry the chain's higher orders as well.
     """
     if abs(abs(output) / OUTPUT_PEAK - 1) > 0.02:
         raise MeasurementError(f"the fitting run's output is {2e3 * abs(output):.1f} mVpp, not 400 mVpp")
@@ -199,12 +209,39 @@ def transistor_figures(run, header, netlist):
     return figures, codes
 
 
+def chain_im3(folder):
+    """IM3 of the transistor chain at every pair of the two-tone deck, each tone within 2 % of 100 mV peak."""
+    levels = []
+    for (first, second), plot in zip(PAIRS, post.plots_named(folder / "twotone.raw", "Transient", len(PAIRS))):
+        amplitudes = harmonics.two_tone(np.real(plot.scale), np.real(post.differential(plot)), first, second)
+        for frequency, tone in zip((first, second), amplitudes[:2]):
+            if abs(abs(tone) / (OUTPUT_PEAK / 2) - 1) > 0.02:
+                raise MeasurementError(f"the tone at {frequency / 1e9:g} GHz is {1e3 * abs(tone):.1f} mV peak, not 100 mV")
+        levels.append(harmonics.im3_dbc(amplitudes))
+    return levels
+
+
+def im3_comparison(top, chain_levels):
+    """The model's IM3 beside the chain's at every pair, the model's less the chain's, and the largest magnitude of that."""
+    if len(chain_levels) != len(PAIRS):
+        raise MeasurementError(f"{len(chain_levels)} two-tone levels for {len(PAIRS)} pairs")
+    figures, differences = {}, []
+    for (first, second), chain in zip(PAIRS, chain_levels):
+        model = cascade.im3_dbc(top, first, second, OUTPUT_PEAK)
+        name = f"im3_{first / 1e6:.0f}_{second / 1e6:.0f}"
+        figures |= {f"chain_{name}_dbc": chain, f"{name}_dbc": model, f"{name}_difference_db": model - chain}
+        differences.append(model - chain)
+    figures["im3_error_db"] = max(abs(difference) for difference in differences)
+    return figures
+
+
 def save(path, chains, shares, figures, codes):
     """Everything the datasheet draws: every stage at every code, the noise shares and the figures."""
     def stage(fitted):
         return {"name": fitted.name, "input_unit": fitted.input_unit, "output_unit": fitted.output_unit,
                 "frequency": fitted.frequency.tolist(), "response_re": fitted.response.real.tolist(),
                 "response_im": fitted.response.imag.tolist(), "cubic": [fitted.cubic.real, fitted.cubic.imag],
+                "band_cubic": [fitted.in_band.real, fitted.in_band.imag],
                 "noise": fitted.noise}
     path.write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""), "tone": TONE, "output_peak": OUTPUT_PEAK,
                                 "source_ohms": SOURCE_OHMS, "chains": [[stage(fitted) for fitted in stages] for stages in chains],
@@ -226,6 +263,10 @@ def main():
         figures["second_run_level_ratio"] = level_ratio
         figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = (0, 0) if high_tones is None else sign_checks(chains[TOP], high_tones)
         chain, codes = transistor_figures(run, header, netlist)
+        # The two-tone run is at tt only, where the model's IM3 is held to the transistors within 1 dB, a
+        # target of our own. It costs about 4 CPU minutes, which the other three corners are spared.
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            chain |= im3_comparison(chains[TOP], chain_im3(simulate("twotone.sp", run / "twotone", header, netlist)))
     except (SimulationError, MeasurementError, ModelError, rawfile.RawFileError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

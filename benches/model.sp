@@ -75,8 +75,8 @@ foreach index 0 1 2 3 4 5 6 7
   destroy all
 end
 
-* top code at 0.2 V peak differential out, from the small-signal gain, then 16 cycles after 10 ns
-* with the step held to T/512
+* top code at 0.2 V peak differential out, from the small-signal gain, then 4 cycles after 10 ns
+* with the step held to T/256
 alterparam code = 7
 reset
 ac lin 1 1.6g 1.6g
@@ -86,14 +86,15 @@ set twice_amplitude = $&twice
 alterparam src_amp = $&amplitude
 reset
 save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
-tran 1.220703125p 20n 9.9n 1.220703125p
+tran 2.44140625p 12.5n 9.9n 2.44140625p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 
-* twice the amplitude (four times the power), for the sign of each cubic from its third harmonic
+* twice the amplitude (four times the power), for the sign of each cubic from its third harmonic and
+* the in-band cubics from the compression
 alterparam src_amp = $twice_amplitude
 reset
 save v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
-tran 1.220703125p 20n 9.9n 1.220703125p
+tran 2.44140625p 12.5n 9.9n 2.44140625p
 write model_tran.raw v(srcp) v(srcn) v(buf_p) v(buf_n) i(vprobe3p) i(vprobe3n) i(vprobe4p) i(vprobe4n) i(vprobe5p) i(vprobe5n) v(outp) v(outn)
 .endc
 .end

@@ -1,5 +1,7 @@
 """Harmonics of a periodic transient by a coherent FFT over whole cycles."""
 
+import math
+
 import numpy as np
 from scipy.interpolate import CubicSpline
 
@@ -37,6 +39,31 @@ def harmonics(time, signal, frequency, cycles, count=5, samples_per_cycle=256, e
     # rfft phases are for t = start; refer them to t = 0
     shift = np.exp(2j * np.pi * frequency * start * np.arange(1, count + 1))
     return spectrum[bins] / shift
+
+
+def two_tone(time, signal, first, second, end=None, samples=4096):
+    """Complex peak amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1, in that order, for f1 < f2.
+
+    The window is one period of the largest frequency that both tones are whole multiples of (to 1 Hz),
+    such as 10 ns for 1.5 and 1.6 GHz, so every product of the two falls on a bin of its own.
+    """
+    if not 0 < first < second:
+        raise MeasurementError(f"tones {first:g} and {second:g} Hz must be positive and rise")
+    if 2 * first - second <= 0:
+        raise MeasurementError(f"2 f1 - f2 of {first:g} and {second:g} Hz is not above 0 Hz")
+    spacing = math.gcd(round(first), round(second))
+    multiples = [round(frequency / spacing) for frequency in (first, second, 2 * first - second, 2 * second - first)]
+    return harmonics(time, signal, spacing, 1, max(multiples), samples, end)[np.array(multiples) - 1]
+
+
+def im3_dbc(amplitudes):
+    """The larger of the two third-order products of two_tone, each over the tone next to it, in dBc."""
+    if len(amplitudes) != 4:
+        raise MeasurementError(f"{len(amplitudes)} amplitudes, not two tones and two products")
+    first, second, lower, upper = (abs(amplitude) for amplitude in amplitudes)
+    if first == 0 or second == 0:
+        raise MeasurementError("a tone is missing")
+    return 20 * np.log10(max(lower / first, upper / second, 1e-30))
 
 
 def distortion_dbc(amplitudes, order):

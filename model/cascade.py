@@ -49,7 +49,8 @@ def im3_terms(stages, first, second, tone_peak):
     """Each stage's share of the product at 2 f1 - f2, over the output tone at f1 (complex).
 
     Both tones leave the chain at tone_peak. The cubic of two tones X1, X2 gives 3/4 c3 X1^2 conj(X2)
-    at 2 f1 - f2. The complex c3 fitted at 3f stands in for the stage's third-order kernel near the band.
+    at 2 f1 - f2, with the stage's in-band c3. For a filter G ahead of a memoryless cubic a3, that c3 is
+    a3 |G(f)|^2 near the tone, where the one fitted at 3f is a3 G(f)^3 / G(3f).
     """
     product = 2 * first - second
     inputs = [tone_peak / abs(gain(stages, frequency)) for frequency in (first, second)]
@@ -58,7 +59,7 @@ def im3_terms(stages, first, second, tone_peak):
     for index, stage in enumerate(stages):
         one = inputs[0] * _in_front(stages, index, first)
         two = inputs[1] * _in_front(stages, index, second)
-        terms.append(complex(0.75 * stage.cubic * one ** 2 * np.conj(two) * _behind(stages, index, product) / fundamental))
+        terms.append(complex(0.75 * stage.in_band * one ** 2 * np.conj(two) * _behind(stages, index, product) / fundamental))
     return terms
 
 

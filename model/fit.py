@@ -34,6 +34,22 @@ def cubic(input_tones, output_tones, third_response):
     return complex(4 * (output_tones[2] / third_response - third) / first ** 3)
 
 
+def band_cubic(input_tone, output_tone, high_input_tone, high_output_tone):
+    """In-band c3 of y = H (x + c3 x^3) from the stage's fundamentals at two levels.
+
+    Near the tone the law gives Y1 = H X1 (1 + 3/4 c3 |X1|^2), so the gain G = Y1 / X1 of the run at the
+    higher level over that of the lower one is 1 + 3/4 c3 (|X1'|^2 - |X1|^2) to first order, and H drops
+    out:
+
+        c3 = 4/3 (G' / G - 1) / (|X1'|^2 - |X1|^2)
+    """
+    spread = abs(high_input_tone) ** 2 - abs(input_tone) ** 2
+    if input_tone == 0 or high_input_tone == 0 or output_tone == 0 or spread <= 0:
+        raise ModelError("the in-band cubic needs two runs with the second at the higher level")
+    ratio = (high_output_tone / high_input_tone) / (output_tone / input_tone)
+    return complex(4 / 3 * (ratio - 1) / spread)
+
+
 def input_noise(output_density, gain_to_output):
     """The stage's own output noise (V/sqrt(Hz) at the chain output) referred to its input, as a power density."""
     if not np.all(np.abs(gain_to_output) > 0):

@@ -3,8 +3,9 @@ import importlib.util
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, write_raw
 from measure.harmonics import MeasurementError
+from measure.rawfile import RawFileError
 from model.stage import ModelError, Stage
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -111,3 +112,53 @@ def test_runs_only_under_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 2
     assert "not set" in capsys.readouterr().err
+
+
+# transistor two-tone run beside the model
+def write_two_tones(path, levels, lower_dbc=-72.0, upper_dbc=-70.0):
+    """A twotone.raw with one plot a pair, each pair's tones at the given peak levels with both products."""
+    blobs = []
+    for (first, second), level in zip(bench.PAIRS, levels):
+        time = np.linspace(0, 20e-9, 8001)
+        signal = (level * np.cos(2 * np.pi * first * time) + level * np.cos(2 * np.pi * second * time + 1.0)
+                  + level * 10 ** (lower_dbc / 20) * np.cos(2 * np.pi * (2 * first - second) * time)
+                  + level * 10 ** (upper_dbc / 20) * np.cos(2 * np.pi * (2 * second - first) * time + 0.5))
+        part = path.parent / f"part{len(blobs)}.raw"
+        write_raw(part, "Transient Analysis", ["time", "v(outp)", "v(outn)"], np.column_stack([time, signal / 2, -signal / 2]))
+        blobs.append(part.read_bytes())
+    path.write_bytes(b"".join(blobs))
+
+
+def test_chain_im3_of_each_pair(tmp_path):
+    write_two_tones(tmp_path / "twotone.raw", [0.1, 0.1])
+    assert bench.chain_im3(tmp_path) == pytest.approx([-70.0, -70.0], abs=0.05)
+    write_two_tones(tmp_path / "twotone.raw", [0.1, 0.1], -66.0, -74.0)
+    assert bench.chain_im3(tmp_path) == pytest.approx([-66.0, -66.0], abs=0.05)
+
+
+def test_chain_im3_off_its_level_or_short_fails(tmp_path):
+    write_two_tones(tmp_path / "twotone.raw", [0.1, 0.05])
+    with pytest.raises(MeasurementError, match="not 100 mV"):
+        bench.chain_im3(tmp_path)
+    write_two_tones(tmp_path / "twotone.raw", [0.1])
+    with pytest.raises(MeasurementError, match="1 Transient plots, 2 expected"):
+        bench.chain_im3(tmp_path)
+    (tmp_path / "twotone.raw").unlink()
+    with pytest.raises(RawFileError):
+        bench.chain_im3(tmp_path)
+
+
+def test_model_beside_the_chain():
+    # one flat stage of gain 10 and cubic -4 per V^2: 100 mV a tone out is 10 mV a tone in, and IM3 is
+    # 3/4 * 4 * 1e-4, -70.46 dBc at every pair
+    stages = [flat_stage("one", 10.0, -4.0)]
+    model = 20 * np.log10(3e-4)
+    figures = bench.im3_comparison(stages, [-69.0, -71.0])
+    assert figures["im3_1500_1600_dbc"] == pytest.approx(model, abs=1e-6)
+    assert figures["chain_im3_1600_1700_dbc"] == -71.0
+    assert figures["im3_1500_1600_difference_db"] == pytest.approx(model + 69.0, abs=1e-6)
+    assert figures["im3_1600_1700_difference_db"] == pytest.approx(model + 71.0, abs=1e-6)
+    assert figures["im3_error_db"] == pytest.approx(-69.0 - model, abs=1e-6)
+    assert bench.im3_comparison(stages, [-71.0, -69.0])["im3_error_db"] == pytest.approx(-69.0 - model, abs=1e-6)
+    with pytest.raises(MeasurementError, match="for 2 pairs"):
+        bench.im3_comparison(stages, [-69.0])

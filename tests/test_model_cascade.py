@@ -78,6 +78,15 @@ def test_two_stages_give_the_closed_form_im3():
     assert cascade.im3_dbc(stages, first, second, PEAK) - hd3 == pytest.approx(-2.50, abs=0.01)
 
 
+def test_im3_takes_the_in_band_cubic_and_hd3_the_third_harmonic_one():
+    ca, band, cb, a1, b1 = 0.5, -0.4j, 0.05, 4.0, 2.5
+    stages = [Stage("a", [0.1e9, 6e9], [a1, a1], ca, band_cubic=band), flat("b", b1, cb)]
+    assert cascade.hd3_dbc(stages, TONE, PEAK) == pytest.approx(db(closed_form_hd3(ca, cb, a1, b1, PEAK)), abs=0.01)
+    im3 = 3 * closed_form_hd3(band, cb, a1, b1, PEAK / 2)
+    assert cascade.im3_dbc(stages, 1.55e9, 1.65e9, PEAK) == pytest.approx(db(im3), abs=0.01)
+    assert abs(db(im3) - db(3 * closed_form_hd3(ca, cb, a1, b1, PEAK / 2))) > 1
+
+
 def test_shares_add_as_phasors_through_a_delay():
     # a delay inside the first stage delays both shares alike, so the memoryless closed forms still hold
     grid = np.linspace(0.1e9, 6e9, 591)

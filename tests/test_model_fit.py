@@ -80,6 +80,44 @@ def test_input_level_off_by_two_moves_c3_by_eight():
     assert right.real > 0 and wrong.real > 0
 
 
+# in-band cubic from the fundamentals at two levels
+def memory_stage(level, ahead, behind, third_behind, cubic):
+    """Input and output phasors (fundamental and third) of a filter ahead of a memoryless cubic and one behind it."""
+    inner = ahead * level
+    output = [behind * (inner + 0.75 * cubic * abs(inner) ** 2 * inner), 0, third_behind * cubic * inner ** 3 / 4]
+    return np.array([level, 0, 0], dtype=complex), np.array(output, dtype=complex)
+
+
+@pytest.mark.parametrize("true", [-3.0, 3.0, 2.0 - 5.0j, -4.0j])
+def test_band_cubic_known_answer(true):
+    low, high = 0.01 * np.exp(0.3j), 0.02 * np.exp(0.3j)
+    gain = 2.5 * np.exp(-1.2j)
+    found = fit.band_cubic(low, gain * low * (1 + 0.75 * true * abs(low) ** 2), high, gain * high * (1 + 0.75 * true * abs(high) ** 2))
+    assert abs(found / true - 1) < 2e-3
+
+
+def test_band_and_third_harmonic_cubics_of_a_stage_with_memory():
+    # G ahead of a3 x^3 and B behind: the third harmonic gives a3 G(f)^3 / G(3f), the compression a3 |G(f)|^2
+    ahead, third_ahead, behind, third_behind, cubic = 0.8 * np.exp(-0.9j), 0.5 * np.exp(-2.1j), 1.5 * np.exp(0.4j), 1.2, -3.0
+    low_in, low_out = memory_stage(0.01, ahead, behind, third_behind, cubic)
+    high_in, high_out = memory_stage(0.02, ahead, behind, third_behind, cubic)
+    band = fit.band_cubic(low_in[0], low_out[0], high_in[0], high_out[0])
+    third = fit.cubic(low_in, low_out, third_behind * third_ahead)
+    assert abs(band / (cubic * abs(ahead) ** 2) - 1) < 2e-3
+    assert third == pytest.approx(cubic * ahead ** 3 / third_ahead, rel=1e-9)
+    # apart by 3 arg G(f) - arg G(3f)
+    assert np.angle(third / band) == pytest.approx(3 * np.angle(ahead) - np.angle(third_ahead), abs=2e-3)
+
+
+def test_band_cubic_needs_two_levels():
+    with pytest.raises(ModelError, match="higher level"):
+        fit.band_cubic(0.02, 0.05, 0.01, 0.025)
+    with pytest.raises(ModelError, match="higher level"):
+        fit.band_cubic(0.01, 0.025, 0.01, 0.025)
+    with pytest.raises(ModelError, match="higher level"):
+        fit.band_cubic(0.0, 0.025, 0.02, 0.05)
+
+
 def test_input_noise_known_answer():
     assert fit.input_noise(2e-9, 10.0) == pytest.approx(4e-20, rel=1e-12)
     assert fit.input_noise(2e-9, -10j) == pytest.approx(4e-20, rel=1e-12)
@@ -119,6 +157,8 @@ def test_stage_rejects_garbled_arrays():
         Stage("inf", frequency, [2.0, 2.0, np.inf * 1j])
     with pytest.raises(ModelError, match="finite"):
         Stage("cubic", frequency, gain, complex(np.nan, 0))
+    with pytest.raises(ModelError, match="finite"):
+        Stage("band", frequency, gain, 1j, band_cubic=complex(0, np.inf))
     with pytest.raises(ModelError, match="negative"):
         Stage("noise", frequency, gain, 0j, -1e-18)
 
