@@ -264,7 +264,7 @@ def main():
         figures["cubic_signs_agreeing"], figures["cubic_signs_checked"] = (0, 0) if high_tones is None else sign_checks(chains[TOP], high_tones)
         chain, codes = transistor_figures(run, header, netlist)
         # The two-tone run is at tt only, where the model's IM3 is held to the transistors within 1 dB, a
-        # target of our own. It costs about 4 CPU minutes, which the other three corners are spared.
+        # target of our own. It costs about 100 s of CPU time, which the other three corners are spared.
         if os.environ.get("SIGNOFF_CORNER") == "tt":
             chain |= im3_comparison(chains[TOP], chain_im3(simulate("twotone.sp", run / "twotone", header, netlist)))
     except (SimulationError, MeasurementError, ModelError, rawfile.RawFileError, KeyError) as error:
