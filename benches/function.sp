@@ -3,9 +3,20 @@
 * 2 pF coupling settles the input bias in about 20 ns, where the usual 2 nF would take microseconds;
 * at 1.6 GHz it costs under 0.01 dB
 .param src_couple=2p src_amp=0.014
-* the bias takes about 130 ns to settle after the ramp, so code 0 starts at 140 ns
-.param ramp=1n settle=140n dwell=6.25n
-.include include/source.inc
+* The gain at code 0 still rises by 0.07 dB from 140 to 300 ns after the ramp and no further (tt), so code 0
+* starts at 300 ns. Each code dwells 12 cycles, and the slowest step (3 to 4) settles before the last 4
+* cycles, which are read.
+.param ramp=1n settle=300n dwell=7.5n tone={settle-5n}
+.csparam tone={tone} finish={settle+8*dwell}
+
+* the bench source, its tone held off until 8 cycles before code 0
+vsrcp srcp 0 dc 0 ac 0.5 sin(0 {src_amp/2} {src_freq} {tone})
+esrcn srcn 0 srcp 0 {src_sign}
+rsrcp srcp srcp_r 100 noisy={src_noisy}
+rsrcn srcn srcn_r 100 noisy={src_noisy}
+csrcp srcp_r inp {src_couple}
+csrcn srcn_r inn {src_couple}
+
 vcc vcc 0 pwl(0 0 {ramp} {vdd})
 .include include/reference.inc
 .include ../top/emblin.spice
@@ -27,8 +38,17 @@ rcode0 code0 g0 1k
 
 .control
 set num_threads=1
-* 64 points a cycle are enough for the fundamental
-tran 9.765625p 190n 0 9.765625p
+* Without the tone the bias settles in steps as long as the truncation error allows (nostepsizelimit). The
+* run saves from the tone on, which keeps those steps to a fiftieth of that span (1.3 ns); with 4 ns, slow
+* stopped with "timestep too small" in the output follower at 40 ns. The run stops at the first point after
+* the tone starts, and resume takes tstep as its longest step from there on. 16 points a cycle read every
+* gain within 0.002 dB of 32.
+set nostepsizelimit
+stop when time > $&tone
+tran 39.0625p $&finish $&tone
+unset nostepsizelimit
+delete all
+resume
 write function.raw v(outp) v(outn) v(srcp) v(srcn) v(vcc) v(g2) v(g1) v(g0)
 .endc
 .end

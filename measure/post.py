@@ -306,7 +306,9 @@ def startup(folder):
     return {"vce_max_v": worst, "vce_max_time_us": when * 1e6, "supply_90_time_us": time[start] * 1e6}
 
 
-FUNCTION_CYCLES = 8
+FUNCTION_CYCLES = 4
+# 16 points a cycle, as the deck steps while the tone is on
+FUNCTION_STEP = 1 / (16 * TONE)
 
 
 def code_timing(deck):
@@ -318,9 +320,19 @@ def code_timing(deck):
 
 
 def function(folder):
+    from . import settling
+
     settle, dwell = code_timing(netlist.read_texts(folder / "run.sp")[0])
     plot = rawfile.read_plot(folder / "function.raw", "Transient")
-    output, source = differential(plot), differential(plot, "v(srcp)", "v(srcn)")
+    time = np.real(plot.scale)
+    output, source = np.real(differential(plot)), np.real(differential(plot, "v(srcp)", "v(srcn)"))
+    step = settling.longest_step(time, settle, settle + 8 * dwell)
+    if step > FUNCTION_STEP * 1.001:
+        raise MeasurementError(f"the run steps up to {step * 1e12:.1f} ps while the codes are read, "
+                               f"longer than {FUNCTION_STEP * 1e12:.1f} ps")
+
+    # settled gain of each code over the last cycles of its dwell
+    window = FUNCTION_CYCLES / TONE
     levels, gains = [], []
     for code in range(8):
         end = settle + (code + 1) * dwell
@@ -328,7 +340,24 @@ def function(folder):
         emf = abs(tone_amplitudes(plot, source, end, FUNCTION_CYCLES)[0])
         levels.append(out)
         gains.append(20 * np.log10(out / emf))
-    figures = {"gain_db": gains[-1], "code_steps_up": picks.steps_up(levels)}
+
+    # each step read one cycle at a time, from its edge to the end of its dwell
+    settle_times, dips = [], []
+    for code in range(1, 8):
+        edge = settle + code * dwell
+        ends, cycle_gains = settling.cycle_gains_db(time, output, source, TONE, edge, edge + dwell)
+        settled = settling.settled_at(ends, cycle_gains, gains[code])
+        if settled > edge + dwell - window:
+            raise MeasurementError(f"code {code} settles {(settled - edge) * 1e9:.2f} ns after its edge, "
+                                   f"inside its read window")
+        settle_times.append((settled - edge) * 1e9)
+        dips.append(settling.dip_db(cycle_gains, gains[code - 1], gains[code]))
+    settle_worst, settle_step = settling.worst(settle_times)
+    dip_worst, dip_step = settling.worst(dips)
+
+    figures = {"gain_db": gains[-1], "code_steps_up": picks.steps_up(levels),
+               "settle_worst_ns": settle_worst, "settle_worst_code": settle_step + 1,
+               "dip_worst_db": dip_worst, "dip_worst_code": dip_step + 1}
     return figures | {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
 
 

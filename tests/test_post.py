@@ -102,21 +102,69 @@ def test_hd_with_a_truncated_raw_fails(tmp_path):
     assert post.main(["hd", str(tmp_path)]) == 1
 
 
-def test_function_counts_rising_codes(tmp_path):
-    settle, dwell = 25e-9, 6.25e-9
-    (tmp_path / "run.sp").write_text("* run\n.param ramp=1n settle=25n dwell=6.25n\n.end\n")
+def _function_case(path, levels, dip=None, points=256):
+    """The function testbench's output for the given levels a code; dip is (code, from, to cycle, level)."""
+    settle, dwell = 25e-9, 7.5e-9
+    (path / "run.sp").write_text("* run\n.param ramp=1n settle=25n dwell=7.5n tone={settle-5n}\n.end\n")
     end = settle + 8 * dwell
-    time = np.arange(int(end * post.TONE * 256) + 1) / (256 * post.TONE)
-    code = np.clip(np.floor((time - settle) / dwell), 0, 7)
-    levels = np.array([1, 1.2, 1.4, 1.3, 2.0, 2.3, 2.6, 3.0])
+    time = np.arange(int(round(end * post.TONE * points)) + 1) / (points * post.TONE)
+    code = np.clip(np.floor((time - settle) / dwell + 1e-9), 0, 7).astype(int)
+    level = np.asarray(levels, dtype=float)[code]
+    if dip is not None:
+        dip_code, first, last, dip_level = dip
+        edge = settle + dip_code * dwell
+        level[(time >= edge + first / post.TONE - 1e-18) & (time < edge + last / post.TONE - 1e-18)] = dip_level
     emf = 0.01 * np.cos(2 * np.pi * post.TONE * time)
-    output = levels[code.astype(int)] * 0.1 * np.cos(2 * np.pi * post.TONE * time)
+    output = level * 0.1 * np.cos(2 * np.pi * post.TONE * (time - 60e-12))
     names = ["time", "v(outp)", "v(outn)", "v(srcp)", "v(srcn)"]
-    write_raw(tmp_path / "function.raw", "Transient Analysis", names,
+    write_raw(path / "function.raw", "Transient Analysis", names,
               np.column_stack([time, output / 2, -output / 2, emf / 2, -emf / 2]))
+
+
+RISING = [1, 1.2, 1.4, 1.6, 2.0, 2.3, 2.6, 3.0]
+
+
+def test_function_counts_rising_codes(tmp_path):
+    _function_case(tmp_path, [1, 1.2, 1.4, 1.3, 2.0, 2.3, 2.6, 3.0])
     figures = post.function(tmp_path)
     assert figures["code_steps_up"] == 6
     assert figures["gain_db"] == pytest.approx(20 * np.log10(30), abs=1e-3)
+    assert figures["gain_code3_db"] == pytest.approx(20 * np.log10(13), abs=1e-3)
+
+
+def test_function_settling_and_dip_of_the_worst_step(tmp_path):
+    # code 4 falls to half of code 3's level for cycles 1 to 3 after its edge
+    _function_case(tmp_path, RISING, dip=(4, 1, 3, 0.8))
+    figures = post.function(tmp_path)
+    assert figures["code_steps_up"] == 7
+    assert figures["settle_worst_ns"] == pytest.approx(4 / post.TONE * 1e9, abs=1e-6)
+    assert figures["settle_worst_code"] == 4
+    assert figures["dip_worst_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert figures["dip_worst_code"] == 4
+    assert figures["gain_code4_db"] == pytest.approx(20 * np.log10(20), abs=1e-3)
+    # code 2 overshoots for its first two cycles, which is no dip
+    _function_case(tmp_path, RISING, dip=(2, 0, 2, 2.0))
+    figures = post.function(tmp_path)
+    assert figures["settle_worst_ns"] == pytest.approx(3 / post.TONE * 1e9, abs=1e-6)
+    assert figures["settle_worst_code"] == 2
+    assert figures["dip_worst_db"] < 0.01
+
+
+def test_function_fails_unsettled_or_coarse(tmp_path):
+    # still low in the first half cycle of the read window, which then reads 0.05 dB low
+    _function_case(tmp_path, RISING, dip=(4, 1, 8.5, 1.9))
+    with pytest.raises(MeasurementError, match="inside its read window"):
+        post.function(tmp_path)
+    _function_case(tmp_path, RISING, dip=(4, 1, 9, 0.8))
+    with pytest.raises(MeasurementError, match="not within 0.1 dB"):
+        post.function(tmp_path)
+    _function_case(tmp_path, RISING, points=8)
+    with pytest.raises(MeasurementError, match="steps up to"):
+        post.function(tmp_path)
+    _function_case(tmp_path, RISING)
+    blob = (tmp_path / "function.raw").read_bytes()
+    (tmp_path / "function.raw").write_bytes(blob[:-100])
+    assert post.main(["function", str(tmp_path)]) == 1
 
 
 def test_code_timing_must_be_given():
