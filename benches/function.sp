@@ -3,7 +3,7 @@
 * 2 pF coupling settles the input bias in about 20 ns, where the usual 2 nF would take microseconds;
 * at 1.6 GHz it costs under 0.01 dB
 .param src_couple=2p src_amp=0.014
-* The gain at code 0 still rises by 0.07 dB from 140 to 300 ns after the ramp and no further (tt), so code 0
+* The gain at code 0 still rises by 0.06 dB from 140 to 300 ns after the ramp and no further (tt), so code 0
 * starts at 300 ns. Each code dwells 12 cycles, and the slowest step (3 to 4) settles before the last 4
 * cycles, which are read.
 .param ramp=1n settle=300n dwell=7.5n tone={settle-5n}
@@ -42,7 +42,8 @@ set num_threads=1
 * run saves from the tone on, which keeps those steps to a fiftieth of that span (1.3 ns); with 4 ns, slow
 * stopped with "timestep too small" in the output follower at 40 ns. The run stops at the first point after
 * the tone starts, and resume takes tstep as its longest step from there on. 16 points a cycle read every
-* gain within 0.002 dB of 32.
+* gain within 0.003 dB of 32 (tt, slow). At the stop ngspice prints the last message it kept, which is "Too many
+* iterations without convergence" where the operating point needed gmin stepping; the run goes on.
 set nostepsizelimit
 stop when time > $&tone
 tran 39.0625p $&finish $&tone
