@@ -42,7 +42,7 @@ set num_threads=1
 * run saves from the tone on, which keeps those steps to a fiftieth of that span (1.3 ns); with 4 ns, slow
 * stopped with "timestep too small" in the output follower at 40 ns. The run stops at the first point after
 * the tone starts, and resume takes tstep as its longest step from there on. 16 points a cycle read every
-* gain within 0.003 dB of 32 (tt, slow). At the stop ngspice prints the last message it kept, which is "Too many
+* gain within 0.003 dB of 32 (slow). At the stop ngspice prints the last message it kept, which is "Too many
 * iterations without convergence" where the operating point needed gmin stepping; the run goes on.
 set nostepsizelimit
 stop when time > $&tone
