@@ -358,7 +358,9 @@ def function(folder):
     figures = {"gain_db": gains[-1], "code_steps_up": picks.steps_up(levels),
                "settle_worst_ns": settle_worst, "settle_worst_code": settle_step + 1,
                "dip_worst_db": dip_worst, "dip_worst_code": dip_step + 1}
-    return figures | {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+    figures |= {f"gain_code{code}_db": gain for code, gain in enumerate(gains)}
+    figures |= {f"settle_code{code}_ns": time for code, time in enumerate(settle_times, 1)}
+    return figures | {f"dip_code{code}_db": dip for code, dip in enumerate(dips, 1)}
 
 
 PROBES = [("in_p", "in_n"), ("gm_p", "gm_n"), ("gf_p", "gf_n"), ("vga_p", "vga_n"), ("casc_p", "casc_n"), ("out_p", "out_n"),

@@ -142,6 +142,9 @@ def test_function_settling_and_dip_of_the_worst_step(tmp_path):
     assert figures["dip_worst_db"] == pytest.approx(20 * np.log10(2), abs=0.01)
     assert figures["dip_worst_code"] == 4
     assert figures["gain_code4_db"] == pytest.approx(20 * np.log10(20), abs=1e-3)
+    assert figures["settle_code4_ns"] == figures["settle_worst_ns"]
+    assert figures["settle_code5_ns"] == pytest.approx(1 / post.TONE * 1e9, abs=0.1)
+    assert figures["dip_code4_db"] == figures["dip_worst_db"]
     # code 2 overshoots for its first two cycles, which is no dip
     _function_case(tmp_path, RISING, dip=(2, 0, 2, 2.0))
     figures = post.function(tmp_path)
