@@ -90,6 +90,29 @@ loads, where the chain has the extracted cells, and we have not separated this f
 
 ![gain against code](gain_codes.png)
 
+## Gain-step settling
+
+The function testbench starts the chain from a 1 ns supply ramp, lets the bias settle for 300 ns and then
+steps the code from 0 to 7 through the pins (100 ps edges, 1 kohm each), 7.5 ns a code, with a 1.6 GHz tone
+of 14 mV peak EMF through 2 pF. The gain of the output fundamental is read over one cycle, slid by an eighth
+of a cycle from each code edge. The settling time runs from the edge to the end of the first cycle after which
+the gain stays within 0.1 dB of the new code's settled gain, so it includes that cycle (625 ps). The dip is
+the largest drop below the lower of the two codes' settled gains, so the rise of a step up does not count.
+
+| corner | 3 to 4: settling, extracted (ns) | 3 to 4: dip, extracted (dB) | 1 to 2 and 5 to 6: settling, extracted (ns) | 1 to 2 and 5 to 6: dip, extracted (dB) | one-bit steps: settling, extracted (ns) | one-bit steps: dip, extracted (dB) |
+|---|---|---|---|---|---|---|
+| tt | 2.81 | 5.68 | 2.11 | 1.69 | 1.56 | 0.08 |
+| slow | 3.28 | 5.53 | 2.19 | 1.63 | 1.48 | 0.14 |
+| fast | 2.66 | 5.38 | 2.11 | 1.24 | 1.48 | 0.06 |
+| cold_high | 2.50 | 5.45 | 1.80 | 1.08 | 1.41 | 0.10 |
+
+The columns of two step groups give the larger of the group. The step from code 3 to code 4, where G2 rises
+while G1 and G0 fall, is the slowest at every corner and dips deepest, so a code change can disturb the
+output for up to 3.3 ns. No row of the specification limits the settling. The figures come from
+`signoff sim signoff/emblin.toml function --corner tt,slow,fast,cold_high -j 2` on commit 1d3e612 (build/signoff/function-final), with the extracted core and
+output stack, and are the post step's settle_code and dip_code figures. The settled gains of that run are
+within 0.09 dB of the codes testbench's in run D1 (commit 10a3c40) at every code and corner.
+
 ## Linearity
 
 HD3 is taken at the top code from a transient FFT over 16 cycles of 1.6 GHz, with the source level set from
