@@ -55,7 +55,8 @@ in the output follower 40 ns after the ramp, and with 7.2 ns so did fast and col
 unset, and resume takes tstep (16 points a cycle) as the longest step. The 16 points read every gain within
 0.003 dB of 32 points at slow, and at tt on a variant of the deck with code 0 at 140 ns. At the stop ngspice
 prints the last message it kept, which at tt and fast is "Too many iterations without convergence" from the
-operating point before its gmin stepping. The run goes on at resume, and signoff takes it as it is.
+operating point before its gmin stepping. The run goes on at resume, and signoff reads no error from it
+(all four corners gave their figures).
 
 ## Runs
 
