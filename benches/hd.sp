@@ -14,9 +14,15 @@ let amplitude = 0.2 / mag(v(outp) - v(outn))
 alterparam src_amp = $&amplitude
 reset
 
-* 10 ns of settling, then 16 whole cycles at 256 points a cycle (saved from a little earlier,
-* because ngspice saves from the first step after tstart)
-tran 2.44140625p 20n 9.9n 2.44140625p
+* 5 cycles of settling, then the window of whole cycles that the post step reads back from this
+* deck, saved from a little earlier because ngspice saves from the first step after tstart
+let settle = 5 / 1.6g
+let cycles = 4
+let stop = settle + cycles / 1.6g
+let start = settle - 0.1n
+* 128 points a cycle; at 64 the error control already shortens some steps at the fast corner, and at
+* 48 it sets them all and HD3 comes out 4 dB off
+tran 4.8828125p $&stop $&start 4.8828125p
 write hd.raw
 .endc
 .end

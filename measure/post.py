@@ -141,8 +141,16 @@ def tone_amplitudes(plot, signal, end=None, cycles=16):
 
 
 def hd(folder):
+    # the window is the deck's own count of whole cycles, which also sets where its run starts and stops
+    found = re.findall(r"^\s*let\s+cycles\s*=\s*(\S+)\s*$", netlist.read_texts(folder / "run.sp")[0], re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1 or not found[0].isdigit() or int(found[0]) < 1:
+        raise MeasurementError("the deck gives no single whole count of cycles (let cycles = N)")
+    cycles = int(found[0])
     plot = rawfile.read_plot(folder / "hd.raw", "Transient")
-    amplitudes = tone_amplitudes(plot, differential(plot))
+    saved = (plot.scale[-1].real - plot.scale[0].real) * TONE
+    if not cycles - 1e-6 <= saved < cycles + 1:
+        raise MeasurementError(f"the run holds {saved:.2f} cycles, where the deck's window is {cycles}")
+    amplitudes = tone_amplitudes(plot, differential(plot), cycles=cycles)
     level = abs(amplitudes[0])
     if abs(level / OUTPUT_PEAK - 1) > 0.02:
         raise MeasurementError(f"output fundamental {2 * level * 1e3:.1f} mVpp is not within 2 % of 400 mVpp")
@@ -152,7 +160,7 @@ def hd(folder):
     figures["vcb_min_v"] = smallest_vcb([plot], _junctions(folder))
     figures["bleed_vsd_min_v"] = float(min(np.min(_stack_node(plot, f"xcascode.bleed_source_{side}") - _stack_node(plot, f"load{side}"))
                                            for side in ("p", "n")))
-    # all node voltages over 16 cycles come to about 50 MB a run, so the file goes once it is read
+    # every node voltage is saved, several MB a run, so the file goes once it is read
     (folder / "hd.raw").unlink()
     return figures
 

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from conftest import write_raw
+from conftest import ROOT, write_raw
 from measure import post
 from measure.harmonics import MeasurementError
 
@@ -60,17 +62,19 @@ def test_codes_from_a_synthetic_sweep(tmp_path):
         post.codes(tmp_path)
 
 
-def _transient(path, output_peak, hd3_dbc=-65.0, cycles=32):
-    time = np.arange(cycles * 256 + 1) / (256 * post.TONE)
+def _transient(path, output_peak, hd3_dbc=-65.0, cycles=32, lead=0.0, deck=None):
+    """A run of lead cycles (a bad start, 10 % second harmonic) and then the window of whole cycles."""
+    time = np.arange(round((cycles + lead) * 256) + 1) / (256 * post.TONE)
     phase = 2 * np.pi * post.TONE * time
     output = output_peak * (np.cos(phase) + 10 ** (hd3_dbc / 20) * np.cos(3 * phase))
+    output += np.where(time < lead / post.TONE, 0.1 * output_peak * np.cos(2 * phase), 0.0)
     names = ["time", "v(outp)", "v(outn)", "vcc", "xdut.xstack.loadp", "xdut.xstack.loadn", "xdut.c1", "xdut.e1", "xdut.b1",
              "xdut.xstack.xcascode.bleed_source_p", "xdut.xstack.xcascode_bleed_source_n"]
     data = np.column_stack([time, output / 2, -output / 2, np.full_like(time, 2.5), 1.9 + output / 2,
                             1.9 - output / 2, 1.2 + output, np.full_like(time, 0.1), np.full_like(time, 1.5),
                             np.full_like(time, 2.2), np.full_like(time, 2.2)])
     write_raw(path / "hd.raw", "Transient Analysis", names, data)
-    (path / "run.sp").write_text("* run\nxdut a b emblin\n.end\n")
+    (path / "run.sp").write_text(deck or f"* run\nxdut a b emblin\n.control\nlet cycles = {cycles}\n.endc\n.end\n")
     (path / "cells.spice").write_text(".subckt emblin A B\nxq1 c1 b1 e1 0 npn13G2 Nx=1\n.ends\n")
 
 
@@ -85,6 +89,34 @@ def test_hd_known_answer_and_level_check(tmp_path):
     _transient(tmp_path, 0.21)
     with pytest.raises(MeasurementError, match="within 2 %"):
         post.hd(tmp_path)
+
+
+def test_hd_takes_the_window_of_its_deck(tmp_path):
+    # a window of 4 leaves the bad start out, and the other counts fail
+    _transient(tmp_path, 0.2, cycles=4, lead=0.5)
+    figures = post.hd(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-65, abs=0.1)
+    assert figures["hd2_dbc"] < -150
+    for count in (5, 3):
+        _transient(tmp_path, 0.2, cycles=4, lead=0.5)
+        (tmp_path / "run.sp").write_text(f"* run\n.control\nlet cycles = {count}\n.endc\n.end\n")
+        with pytest.raises(MeasurementError, match=f"holds 4.50 cycles, where the deck's window is {count}"):
+            post.hd(tmp_path)
+
+
+@pytest.mark.parametrize("lines", ["", "let cycles = 4.5\n", "let cycles = four\n", "let cycles = 0\n",
+                                   "let cycles = 4\nlet cycles = 4\n", "* let cycles = 4\n"])
+def test_hd_without_a_single_whole_cycle_count_fails(tmp_path, lines):
+    _transient(tmp_path, 0.2, cycles=4, deck=f"* run\n.control\n{lines}.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="no single whole count of cycles"):
+        post.hd(tmp_path)
+
+
+def test_hd_reads_the_window_of_the_hd_testbench(tmp_path):
+    deck = (ROOT / "benches" / "hd.sp").read_text().replace(".include include/chain.inc", "xdut a b emblin")
+    cycles = int(re.search(r"^let cycles = (\d+)$", deck, re.MULTILINE).group(1))
+    _transient(tmp_path, 0.2, cycles=cycles, lead=0.16, deck=deck)
+    assert post.hd(tmp_path)["hd3_dbc"] == pytest.approx(-65, abs=0.1)
 
 
 def test_hd_without_the_bleed_source_fails(tmp_path):

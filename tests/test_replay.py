@@ -260,18 +260,35 @@ def test_leading_block_without_figures_fails():
         replay.leading_block(result(-50.0, -50.0, gm=None))
 
 
-def write_tones(path, fundamental, second):
+def write_tones(path, fundamental, second, cycles=16):
+    """10.5 ns of tones, the first 2 ns with ten times the second harmonic, and a deck with its window."""
     time = np.arange(0, 10.5e-9, 1 / (TONE * 256))
     phase = 2 * np.pi * TONE * time
+    second = np.where(time < 2e-9, 10 * second, second)
     outp = 1.5 + fundamental / 2 * np.cos(phase) + second / 2 * np.cos(2 * phase)
     outn = 1.5 - fundamental / 2 * np.cos(phase) + second / 2 * np.cos(2 * phase + np.pi)
     write_raw(path, "Transient Analysis", ["time", "v(outp)", "v(outn)"], np.column_stack([time, outp, outn]))
+    (path.parent / "run.sp").write_text(f"* replay\n.control\nshow q1 : area\nlet cycles = {cycles}\ntran 1p 1n\n.endc\n.end\n")
 
 
-def test_hd2_known_answer(tmp_path):
-    write_tones(tmp_path / "hd.raw", 0.2, 0.002)
+@pytest.mark.parametrize("cycles", [4, 8, 13])
+def test_hd2_known_answer(tmp_path, cycles):
+    write_tones(tmp_path / "hd.raw", 0.2, 0.002, cycles)
     assert replay.hd2_of(tmp_path) == pytest.approx(-40.0, abs=0.01)
     assert not (tmp_path / "hd.raw").exists()
+
+
+def test_hd2_over_the_bad_start_reads_high(tmp_path):
+    write_tones(tmp_path / "hd.raw", 0.2, 0.002, 16)
+    assert replay.hd2_of(tmp_path) > -38
+
+
+@pytest.mark.parametrize("lines", ["", "let cycles = 8.0\n", "let cycles = 8\nlet cycles = 8\n"])
+def test_hd2_without_a_single_cycle_count_fails(tmp_path, lines):
+    write_tones(tmp_path / "hd.raw", 0.2, 0.002)
+    (tmp_path / "run.sp").write_text(f"* replay\n.control\n{lines}.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="no single whole count of cycles"):
+        replay.hd2_of(tmp_path)
 
 
 def test_hd2_at_the_wrong_level_or_without_a_file_fails(tmp_path):
