@@ -10,7 +10,7 @@ the vga. It prints four figures of the transfer from the differential source EMF
 | `gain_dbms` | dB re 1 mS | \|i_d / EMF\| at 1.6 GHz |
 | `bandwidth_ghz` | GHz | where \|i_d / EMF\| first falls 3 dB below its 10 MHz value (AC, 10 MHz to 100 GHz, 100 points a decade) |
 | `delay_ps` | ps | group delay of i_d / EMF at 1.6 GHz |
-| `hd3_dbc` | dBc | transient FFT of i_d at the source level that gives 400 mVpp at OUTP/OUTN, set from a one-point AC run as in the hd testbench (T/256 step, 16 cycles, reltol 1e-5, gear) |
+| `hd3_dbc` | dBc | transient FFT of i_d over 16 cycles (T/256 step, reltol 1e-5, gear) at the source level that gives 400 mVpp at OUTP/OUTN, set from a one-point AC run as in the hd testbench |
 
 For this record it also prints the chain's own gain and HD3 from the same run, and `rest_hd3_dbc` and
 `carry_db` (below). Every limit here was derived before any extracted core existed, from schematic runs only.

@@ -14,7 +14,7 @@ node. Its figures are taken from the transfer i_out / i_in:
 | `delay_ps` | ps | group delay of i_out / i_in at 1.6 GHz, largest over the eight codes (AC, 21 points from 1.5 to 1.7 GHz) |
 | `span_db` | dB | \|i_out / i_in\| at 1.6 GHz, code 7 over code 0 |
 | `min_step_db` | dB | smallest step of that gain between neighbouring codes, negative where it falls |
-| `hd3_dbc` | dBc | transient FFT of i_out at the source level that gives 400 mVpp at OUTP/OUTN, set from a one-point AC run as in the hd testbench (T/256 step, 16 cycles, reltol 1e-5, gear) |
+| `hd3_dbc` | dBc | transient FFT of i_out over 16 cycles (T/256 step, reltol 1e-5, gear) at the source level that gives 400 mVpp at OUTP/OUTN, set from a one-point AC run as in the hd testbench |
 
 For this record it also prints the parts of the chain in front of and behind the stack, and the chain's own
 gain, steps, delay and HD3 from the same run (below). Every limit here was derived before any extracted
