@@ -21,8 +21,8 @@ than that many cycles or a whole cycle more. The area replay (benches/replay.py)
 
 ## What the settling waits for
 
-We ran the deck at tt from the operating point to 30 ns, saving from 0, and took the cycle average of every
-node. The inputs do not move (under 1 uV), because the tone starts at zero phase and the input followers
+We ran the deck at tt and at slow from the operating point to 30 ns (128 points a cycle), saving from 0,
+and took the cycle average of every node. The inputs do not move (under 1 uV), because the tone starts at zero phase and the input followers
 draw almost no rectified current, so the 2 nF coupling with its microsecond time constant is never
 disturbed. The largest step is in the output follower (ef_out), whose collector node jumps by about 10 mV in
 the first cycle as the followers rectify the swing. It is within 0.3 mV after two cycles and within
@@ -49,16 +49,15 @@ with 4 cycles 0.12 dB and with 5 cycles 0.05 dB, so we settle for 5 cycles.
 ## What the step must be
 
 The step is set by tmax, and at 256 and 128 points a cycle every step is that fixed one (in the chosen
-deck, all but the one that ends at the save time). At 64 points the
-error control already shortens a few steps near each peak of the waveform at the fast corner (9 rejected
-steps in 20 ns), and at 48 points it sets the steps everywhere, and HD3 at fast comes out 4.3 dB high. At
-32 points HD3 is 7 dB off at tt too. The error is not a smooth function of the step, so the deck must stay
-well clear of that edge, which is why we took 128 points rather than 64, where the figures were still within
-0.1 dB.
+deck, all but the one that ends at the save time). At 64 points the error control already shortens a few
+steps near each peak of the waveform at the fast corner (9 rejected steps in 20 ns). At 48 points it sets
+the steps everywhere, and HD3 at fast comes out 4.3 dB high. At 32 points HD3 is 7 dB off at tt too. The
+error does not grow smoothly with the step, so the deck must stay well clear of that edge. This is why we
+took 128 points rather than 64, although the figures at 64 were still within 0.1 dB.
 
 ## The measurement's own accuracy
 
-Today's deck does not pin HD2 at the nominal corners closer than about 0.1 dB. There it is -92 to -95 dBc, a
+The deck before did not pin HD2 at the nominal corners closer than about 0.1 dB. There it is -92 to -95 dBc, a
 few microvolts. Two 8-cycle windows half a cycle apart differ by 0.09 dB in HD2 (0.004 dB in HD3), the slow
 thermal tail moves HD2 by 0.05 dB between windows ending at 10 ns and at 30 ns, and reltol 1e-4 in place of
 1e-5 moves HD3 at tt by 0.075 dB. HD2 under mismatch (-57 to -82 dBc) and HD3 move far less with any of these.
@@ -89,11 +88,11 @@ the deck before, in HD3 and HD2, over the 20 seeds at tt.
 | 3.125 | 8 | 128 | 1e-5 | gear | 20.1 / 24.2 | -68.893 | -93.411 | -65.378 | -91.898 | 0.015 / 0.018 |
 | **3.125** | **4** | **128** | **1e-5** | **gear** | **17.5 / 20.1** | **-68.892** | **-93.426** | **-65.377** | **-91.908** | **0.016 / 0.019** |
 
-Trapezoidal integration and reltol 1e-4 save little or nothing. reltol 1e-4 moves HD3 at tt by as much as
-the step does at 64 points, so we kept 1e-5 and with it a single source of step error. Vce, Vcb and the
-bleed's Vsd stayed within 0.2 mV and the output level within 0.05 mV in every row above 48 points. The seed
-figures of the combined rows come from windows of 10 ns runs of each seed at that step and reltol, and
-those of the chosen deck from its own signoff run.
+Trapezoidal integration costs more, and reltol 1e-4 saves 7 to 22 % but moves HD3 at tt by 0.075 dB, as
+much as 64 points a cycle do at fast, so we kept 1e-5 and with it the step as the one source of error. Vce, Vcb and the
+bleed's Vsd stayed within 0.2 mV and the output level within 0.05 mV in every row above 48 points. The single
+changes were not run on the seeds. The seed figures of the combined rows come from windows of 10 ns runs of
+each seed at that step and reltol, and those of the chosen deck from its own signoff run.
 
 ## The chosen deck at every corner
 
@@ -110,9 +109,11 @@ with the drawn core and output stack extracted (capacitance only) and the other 
 | slow_high (crossing corner) | -72.610 | -72.612 | -95.404 | -95.440 | -0.004 | within 0.02 |
 
 Over the 20 seeds at tt, HD3 moved by at most 0.016 dB (seed 16) and HD2 by at most 0.019 dB (seed 20), the
-output level by at most 0.009 mV, and Vce, Vcb and Vsd by at most 0.03 mV. The hd2_mismatch row still reads -57.67 dBc at seed 15 (-57.68 dBc before). A whole `signoff sim` of the
-hd testbench at tt with its 20 seeds took 496 CPU seconds against 2459 before, and one corner alone
-21 to 24 CPU seconds against 112 to 125.
+output level by at most 0.009 mV, and Vce, Vcb and Vsd by at most 0.03 mV. The hd2_mismatch row still reads
+-57.67 dBc at seed 15 (-57.68 dBc before). A whole `signoff sim` of the hd testbench at tt with its 20 seeds
+took 496 CPU seconds against 2459 before, and one corner alone 21 to 24 CPU seconds against 112 to 125.
+The model testbench at tt (`signoff sim signoff/emblin.toml model --corner tt --samples 0`, commit 4bbb75f)
+ran the chosen deck inside it and read a chain HD3 of -68.892 dBc, 0.099 dB from the model's cascade.
 
 ## Runs
 
