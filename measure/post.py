@@ -140,12 +140,16 @@ def tone_amplitudes(plot, signal, end=None, cycles=16):
     return harmonics.harmonics(np.real(plot.scale), np.real(signal), TONE, cycles, end=end)
 
 
-def hd(folder):
-    # the window is the deck's own count of whole cycles, which also sets where its run starts and stops
-    found = re.findall(r"^\s*let\s+cycles\s*=\s*(\S+)\s*$", netlist.read_texts(folder / "run.sp")[0], re.IGNORECASE | re.MULTILINE)
+def window_cycles(deck_text):
+    """The hd deck's window in whole cycles, from its let line, which also sets where its run starts and stops."""
+    found = re.findall(r"^\s*let\s+cycles\s*=\s*(\S+)\s*$", deck_text, re.IGNORECASE | re.MULTILINE)
     if len(found) != 1 or not found[0].isdigit() or int(found[0]) < 1:
         raise MeasurementError("the deck gives no single whole count of cycles (let cycles = N)")
-    cycles = int(found[0])
+    return int(found[0])
+
+
+def hd(folder):
+    cycles = window_cycles(netlist.read_texts(folder / "run.sp")[0])
     plot = rawfile.read_plot(folder / "hd.raw", "Transient")
     saved = (plot.scale[-1].real - plot.scale[0].real) * TONE
     if not cycles - 1e-6 <= saved < cycles + 1:

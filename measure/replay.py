@@ -306,17 +306,9 @@ def prepare(folder, spiceinit, deck, cells):
     (folder / "cells.spice").write_text(cells)
 
 
-def window_cycles(deck_text):
-    """The hd deck's window in whole cycles, from its let line, as the testbench's post step reads it."""
-    found = re.findall(r"^\s*let\s+cycles\s*=\s*(\S+)\s*$", deck_text, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1 or not found[0].isdigit() or int(found[0]) < 1:
-        raise MeasurementError("the deck gives no single whole count of cycles (let cycles = N)")
-    return int(found[0])
-
-
 def hd2_of(folder):
     """HD2 in dBc of the replay's hd.raw, over the deck's window and at the level check of the hd testbench's post step."""
-    cycles = window_cycles(netlist.read_texts(folder / "run.sp")[0])
+    cycles = post.window_cycles(netlist.read_texts(folder / "run.sp")[0])
     plot = rawfile.read_plot(folder / "hd.raw", "Transient")
     amplitudes = post.tone_amplitudes(plot, post.differential(plot), cycles=cycles)
     if abs(abs(amplitudes[0]) / post.OUTPUT_PEAK - 1) > 0.02:

@@ -17,7 +17,7 @@ of CI, so we looked at what each of its settings buys.
 
 The deck states its window once (`let cycles = 4`) and computes its stop and save times from it. The post
 step reads that line back and fails when it is missing, garbled or given twice, or when the run holds fewer
-than that many cycles or a whole cycle more. The area replay (benches/replay.py) reads the same line.
+than that many cycles or a whole cycle more. The area replay (measure/replay.py) reads it with the same function.
 
 ## What the settling waits for
 
