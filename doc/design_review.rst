@@ -331,3 +331,51 @@ notes and the records, before any of that work started.
        comparison uses the same draw: the redesign changed no npn instance, so each seed draws the same
        npn areas before and after, and the area replay names the block behind each seed.
      - ``make hd2-spread``, ``make area-replay``, recorded
+
+Review of the drawn output stack
+--------------------------------
+
+With both cells drawn, the chain, the core and the output stack were reviewed from a clean-clone CI run,
+a 100-seed HD2 run at fast, the netlists, notes and records, the function testbench's waveforms and
+transistor runs kept outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R28
+     - The function testbench read each code over the last 8 cycles of a 6.25 ns dwell, which held the
+       code-step transient. The major carry (code 3 to 4) dips by about 6 dB for about 1.3 ns and settles
+       within about 3 ns, so code 4 read 0.5 to 1.1 dB low, and at slow the figure counted 6 steps up
+       although the settled gains rise by 0.8 dB.
+     - a figure that misleads
+     - Each code dwells 7.5 ns and is read over its last 4 cycles, after the bias has settled for 300 ns.
+       The post step reads the gain one cycle at a time and prints the worst settling time to within
+       0.1 dB over the seven steps (2.5 to 3.3 ns, code 3 to 4) and the deepest dip below the lower of the
+       two codes (5.4 to 5.7 dB), and fails when a step has not settled before its window. At slow the
+       settled count is 7.
+     - function testbench at every corner, the datasheet's gain-step settling (notes "Chain function testbench:
+       codes read before they settle")
+   * - R35
+     - HD2 under mismatch with both cells drawn, 100 seeds at fast: rms -59.8 dBc against the -62 dBc
+       target, worst -50.1 dBc.
+     - costs margin hot
+     - Stays pending with its figures. No circuit changed in this round: the scan of D on the model did
+       not promise the stretch row, so no attempt was made and the spread was not run again.
+     - the 100-seed spread recorded with each drawn change (``make hd2-spread``)
+   * - R36
+     - The model's two-tone IM3 was 1.3 and 2.0 dB optimistic at tt against a transistor two-tone run,
+       because each stage's cubic came from its third harmonic alone. In ef_out, whose memory sits ahead of
+       its nonlinearity, the in-band cubic lies about 100 degrees from that one.
+     - model trust
+     - Each stage gets an in-band cubic from the compression of its fundamental between the fit deck's two
+       transients, and the IM3 cascade uses it. A transistor two-tone run at tt sits beside the model's,
+       and the larger difference of the two pairs is printed as im3_error_db (0.74 dB at tt against the
+       1 dB target; 0.89 dB at fast on a run by hand). Second-order products mixing back were ruled out at
+       -89.8 dBc or lower.
+     - model testbench at tt (notes "model: two-tone IM3 against the transistor chain")

@@ -241,15 +241,22 @@ so each stage is driven by the block before it and loaded by the block after it.
 has no break between gm and gain_fixed, the deck has their schematic cells with the extracted capacitance
 of the drawn core's nets between them and of its outputs. Each code gets an AC sweep and a `.noise` run
 whose per-device noise is summed by block (measure/noise.py). The top code then gets a transient at
-400 mVpp out, with the step held to T/512 and reltol at 1e-5, and each stage's cubic comes from the complex
-third harmonics of its input and output after its own H(3f) is divided out:
+400 mVpp out (4 cycles after 10 ns, the step held to T/256 and reltol at 1e-5), and each stage's cubic comes
+from the complex third harmonics of its input and output after its own H(3f) is divided out:
 c3 = 4 (Y3 / H(3f) - X3) / X1^3. A second transient at twice the amplitude fits each cubic again from its
 third harmonic and checks that it keeps the phase of the first (notes "model: the sign check of ef_out" says
-why the compression of the fundamental cannot serve as that check). When the second run's output is not
+why the compression of the fundamental cannot serve as that check). The same two runs give each stage a
+second, in-band cubic from the compression of its fundamental between them, which the two-tone IM3 uses.
+It differs from the third-harmonic one where a stage has memory ahead of its nonlinearity: in ef_out by
+about 100 degrees, which made the model's IM3 up to 2 dB optimistic at tt (notes "model: two-tone IM3
+against the transistor chain"). When the second run's output is not
 twice the first within 2 % (a chain that compresses, as under the model fault), the check is left out and
 printed as 0 of 0 with the level ratio, and the model's figures still stand. The noise split takes a device's noise
 only under its whole name, from the deck's own listing of its devices. The testbench (benches/model.py) then runs the hd, codes and noise decks
-on the chain with the drawn core, and prints the model's figures beside the transistors'.
+on the chain with both drawn cells, and prints the model's figures beside the transistors'. At tt it also
+runs a transistor two-tone deck (benches/twotone.sp) at the tone pairs 1.5/1.6 and 1.6/1.7 GHz, 100 mV peak
+each at the output, and prints the model's IM3 less the chain's at each pair and the larger magnitude as
+im3_error_db, a figure of our own with a target of 1 dB.
 
 The model sets the chain's HD3 on the vga, whose nearly imaginary cubic comes from the capacitance of its
 collector node under the log swing of the cascode emitters (notes "model: the cascade against the
@@ -287,6 +294,29 @@ and the diodes' ballast at a tenth -61.7 dBc at tt, both too close to the limit 
 | `make hd2-spread` | runs the hd testbench with 100 mismatch seeds at fast and prints the rms, median and worst of their HD2 (measure/spread.py) |
 | `make area-replay` | replays the npn13G2 areas of chosen seeds of such a run on one block at a time (measure/replay.py), with `RUN`, `CORNER` and `SEEDS` |
 | `make datasheet` | runs the model, codes, noise and power testbenches at the four locked corners and HD3 at five output levels at tt (benches/datasheet.toml), then generates the datasheet's PNGs in doc/ with doc/plots.py |
+
+Each testbench has a CPU budget a corner (one thread, this machine), so that CI's simulations stay well
+inside 120 CPU minutes now and 180 once the power-down testbenches and three more drawn blocks are added.
+The measured column is one `signoff sim signoff/emblin.toml BENCH -j 1` (or `-j 3`) over the corners and
+seeds that CI runs, timed with /usr/bin/time on an otherwise idle machine: ac to startup on commit fce9637,
+hd, function and model on commit 1817750 (build/runs/cpu).
+
+| testbench | runs in CI | measured, all runs | budget |
+|---|---|---|---|
+| ac | 4 corners | 0.25 CPU min | 0.2 min a corner |
+| codes | 4 corners, 4 more under the DAC fault | 1.5 CPU min | 0.5 min a corner |
+| noise | 4 corners | 1.5 CPU min | 0.5 min a corner |
+| power | tt | 0.16 CPU min | 0.2 min |
+| vce | 4 corners | 3.5 CPU min | 1.2 min a corner |
+| stability | 4 corners | 6.1 CPU min | 2 min a corner |
+| startup | 4 corners | 0.6 CPU min | 0.3 min a corner |
+| hd | 4 corners and 20 seeds at tt | 9.5 CPU min | 0.5 min a run |
+| function | 4 corners | 1.8 CPU min | 0.6 min a corner |
+| model | 4 corners, 4 more under the model fault | 9.8 CPU min | 3.5 min at tt, 3 min at the others |
+
+The budgets add up to about 60 CPU minutes for signoff/emblin.toml with its two faults. `make signoff`
+prints the CPU time of each configuration's run and their sum, which includes the extractions, DRC, LVS
+and fault builds.
 
 CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 7fea99a beside
 the project's shared folder, with an empty HOME and nothing else running on this machine's 8 cores, it

@@ -23,6 +23,10 @@ The simulated figures come from one `make datasheet` on commit 10a3c40, with bot
 | D1 | `signoff sim benches/datasheet.toml model codes noise power --corner tt,slow,fast,cold_high --samples 0 -j 4` | build/signoff/datasheet |
 | D2 | `signoff sim benches/datasheet.toml hd_levels --corner tt --samples 0 -j 4` | build/signoff/datasheet-levels |
 
+The model's IM3 comes from a later run, M1, because the model gained in-band cubics after D1 (its other
+figures did not move by more than 0.01 dB): `signoff sim signoff/emblin.toml model -j 3` on commit 1817750
+(build/runs/cpu/model). The gain-step settling has a run of its own, named in its section.
+
 The plots are drawn from the same two folders by doc/plots.py. The sign-off of every locked row is the
 README's, under Results, and the runs here do not replace it.
 
@@ -230,20 +234,24 @@ takes drawn.
 ## Model figures
 
 The model testbench fits its five stages at each corner (run D1): the response of each stage over 10 MHz
-to 6 GHz at every code, one cubic term per stage from the top code's transient at 400 mVpp out, and each
-stage's noise from `.noise`. The figures below come from the cascade of those stages at the top code,
+to 6 GHz at every code, one cubic term per stage from the top code's transient at 400 mVpp out, an in-band cubic per stage
+from the compression of its fundamental at twice that level (run M1), and each stage's noise from `.noise`. The figures below come from the cascade of those stages at the top code,
 except the noise figure, which is the largest over the codes. IM3 is the larger of the two third-order
 products, in dBc of one tone, for two equal tones whose sum peaks at 400 mVpp, taken over every pair of
-tones on a 20 MHz grid across 1.5 to 1.7 GHz. At every corner the worst pair is 1.5 and 1.7 GHz.
+tones on a 20 MHz grid across 1.5 to 1.7 GHz, from run M1. At every corner the worst pair is 1.5 and
+1.7 GHz.
 
 | corner | gain (dB) | HD3 at 400 mVpp (dBc) | IM3, worst in band (dBc) | NF, worst code (dB) | group delay at 1.6 GHz (ps) | group-delay ripple (ps) |
 |---|---|---|---|---|---|---|
-| tt | 23.38 | -69.0 | -71.8 | 9.46 | 58.4 | 0.23 |
-| slow | 24.15 | -71.0 | -73.7 | 9.19 | 66.1 | 0.47 |
-| fast | 22.30 | -65.8 | -68.7 | 9.86 | 52.3 | 0.06 |
-| cold_high | 23.10 | -69.2 | -71.9 | 8.85 | 57.3 | 0.12 |
+| tt | 23.38 | -69.0 | -70.5 | 9.46 | 58.4 | 0.23 |
+| slow | 24.15 | -71.0 | -71.3 | 9.19 | 66.1 | 0.47 |
+| fast | 22.30 | -65.8 | -69.1 | 9.86 | 52.3 | 0.06 |
+| cold_high | 23.10 | -69.2 | -71.4 | 8.85 | 57.3 | 0.12 |
 
-The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. The
+The specification's stretch target for IM3 is -65 dBc, which the model meets at every corner. At tt the
+model testbench also runs the chain on transistors with two tones of 100 mV peak each at the output: -70.45
+dBc at 1.5/1.6 GHz and -69.81 dBc at 1.6/1.7 GHz (extracted, run M1), where the model gives -70.53 and
+-70.55 dBc, 0.74 dB optimistic at most. The
 testbench fits each cubic again at twice the amplitude and checks that it keeps the sign of the first fit,
 and all four checked stages passed at every corner (notes "model: the sign check of ef_out", section Fix).
 The model's share of HD3 by stage shows where the distortion comes from. At tt the gm stage gives

@@ -5,6 +5,58 @@ the chain as it stands, with the core and the output stack drawn and extracted (
 the schematic chain. The later sections are earlier runs, kept because the design review and the notes refer
 to them, and each names its commit. Failures are listed here too.
 
+## Cheaper testbench decks, settled code steps and the model's two-tone IM3
+
+The chain is as in the next section. The hd, function and model decks were made cheaper, each against its
+own before and after on the same extracted netlists, and the function testbench now reads each code once it
+has settled. The runs are in the notes named below, and every figure is from the chain with both cells
+extracted.
+
+hd testbench (notes "hd testbench: cost of the deck"): 5 cycles of settling and a 4-cycle window at
+128 points a cycle in place of 10 ns and 16 cycles at 256. `signoff sim` on commit 4bbb75f against cd882bf:
+
+| run | HD3 before | HD3 | HD2 before | HD2 |
+|---|---|---|---|---|
+| tt | -68.904 dBc | -68.892 dBc | -93.385 dBc | -93.426 dBc |
+| fast | -65.397 dBc | -65.377 dBc | -91.883 dBc | -91.908 dBc |
+| slow | -71.239 dBc | -71.241 dBc | -94.650 dBc | -94.698 dBc |
+| cold_high | -68.915 dBc | -68.901 dBc | -93.960 dBc | -94.023 dBc |
+| fast_low | -64.658 dBc | -64.638 dBc | -91.350 dBc | -91.382 dBc |
+| slow_high | -72.610 dBc | -72.612 dBc | -95.404 dBc | -95.440 dBc |
+
+Over the 20 seeds at tt HD3 moved by at most 0.016 dB and HD2 by at most 0.019 dB; the worst seed is still
+seed 15 at -57.67 dBc.
+
+Function testbench (notes "Chain function testbench: codes read before they settle"): settled gains of
+`signoff sim signoff/emblin.toml function --corner tt,slow,fast,cold_high` on commit 1d3e612.
+
+| corner | code 0 | code 3 | code 4 | code 7 | steps up | worst settling to 0.1 dB | deepest dip |
+|---|---|---|---|---|---|---|---|
+| tt | 17.65 dB | 20.76 dB | 21.60 dB | 23.43 dB | 7 | 2.81 ns | 5.68 dB |
+| slow | 18.78 dB | 21.75 dB | 22.55 dB | 24.23 dB | 7 | 3.28 ns | 5.53 dB |
+| fast | 16.26 dB | 19.49 dB | 20.36 dB | 22.31 dB | 7 | 2.66 ns | 5.38 dB |
+| cold_high | 17.73 dB | 20.67 dB | 21.45 dB | 23.12 dB | 7 | 2.50 ns | 5.45 dB |
+
+The worst step is code 3 to 4 at every corner. The old deck read code 4 0.49 dB (cold_high) to 1.12 dB
+(slow) below its settled gain and counted 6 steps up at slow.
+
+Model two-tone IM3 (notes "model: two-tone IM3 against the transistor chain"), commit 3ce047e, the model
+before and after the in-band cubics against the transistor two-tone run:
+
+| corner | pair | transistors | model before | model now |
+|---|---|---|---|---|
+| tt | 1.5 / 1.6 GHz | -70.45 dBc | -71.84 dBc | -70.53 dBc |
+| tt | 1.6 / 1.7 GHz | -69.81 dBc | -71.86 dBc | -70.55 dBc |
+| fast | 1.5 / 1.6 GHz | -68.69 dBc | -68.69 dBc | -69.06 dBc |
+| fast | 1.6 / 1.7 GHz | -68.18 dBc | -68.70 dBc | -69.07 dBc |
+
+The fast transistor run was made by hand; CI runs the two-tone deck at tt only.
+
+The stretch row against a larger D of gm, on the model's stage fits at tt and fast (notes "Chain: the
+stretch row against a larger D, scanned on the model", commit 1b93445): the best point, D x 1.2 with the
+DAC x 1.25 and the bleed x 1.55, gives -69.35 dBc at tt and -66.36 dBc at fast on the model, against -68.99
+and -65.85 dBc before, so no transistor attempt was made.
+
 ## The output stack drawn
 
 The vga with its DAC and the cascode with its bleed are one drawn cell, output_stack (README section
