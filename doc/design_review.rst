@@ -103,7 +103,8 @@ to their exact figures.
      - blocks model_hd3
      - Fit the complex third harmonic at the operating level after dividing out H(3f)/H(f)^3, with a
        fixed step of at most T/512 and reltol of 1e-5 or less; compression at four times the level only
-       confirms the sign.
+       confirms the sign. The step is T/256 since the fit deck's cost study, which moved no stage term by
+       more than 0.03 dB (notes "model: two-tone IM3 against the transistor chain").
      - tests/test_model_fit.py (cubics at -80 and -60 dBc within 0.5 dB, both signs) and
        tests/test_model_cascade.py (swapped sign); model_hd3 at tt and hd3_model at every corner; the
        model testbench prints how many cubics the compression at twice the amplitude agrees with
