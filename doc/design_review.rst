@@ -362,6 +362,19 @@ transistor runs kept outside the project.
        settled count is 7.
      - function testbench at every corner, the datasheet's gain-step settling (notes "Chain function testbench:
        codes read before they settle")
+   * - R29
+     - The CI time of 46.5 minutes in the open items was measured beside other simulations; on an idle
+       machine CI took 27.3 minutes, and its simulations 167 CPU minutes, about 90 of the 120 minutes that
+       a 2-core CI machine would have.
+     - a record that misleads; the budget nearly spent
+     - The hd deck settles 5 cycles and reads 4 at 128 points a cycle (about a fifth of its CPU time, HD3
+       and HD2 within 0.07 dB at every corner and 0.02 dB on the 20 seeds), the function testbench settles
+       its bias without the tone in long steps (a ninth), and the model's fit transients run 4 cycles at
+       T/256. Each testbench has a CPU budget a corner in the README, and ``make signoff`` prints the CPU
+       time of every configuration. A clean clone of 220c264 on an idle machine took 14 min 23 s, 60.3
+       CPU minutes in the sign-off runs.
+     - CI time and CPU sum from a clean clone on an idle machine (notes "Chain: CI time with the drawn
+       output stack")
    * - R35
      - HD2 under mismatch with both cells drawn, 100 seeds at fast: rms -59.8 dBc against the -62 dBc
        target, worst -50.1 dBc.

@@ -26,7 +26,7 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 ## Results
 
 Every chain testbench simulates both drawn cells extracted (capacitance only) inside the schematic chain.
-The chain figures below come from the CI run of commit 7fea99a (`.ci/run` on a fresh clone, `signoff run
+The chain figures below come from the CI run of commit 220c264 (`.ci/run` on a fresh clone, `signoff run
 signoff/emblin.toml`, SIGNOFF PASS), whose four locked corners and 20 mismatch seeds at tt are the
 specification's. The figures before the output stack was drawn (commit c5e5a2e) are in doc/records.md.
 The limits are the specification's.
@@ -45,7 +45,7 @@ The limits are the specification's.
 | DM gain peaking, codes 0 and 7 | 0.14 dB | 0.22 dB slow | at most 1 dB | both cells extracted |
 | CM gain, input pins to output pins | -10.5 dB | -10.0 dB fast | at most 1 dB | both cells extracted |
 | lowest real part into any block input, the R_L node or back into the output, DM / CM | 4.86 / 1.18 ohm | 4.86 / 1.18 ohm slow | above 0 | both cells extracted, gm to gain_fixed and vga to cascode on schematic copies |
-| gain from a supply ramp, transient FFT | 23.44 dB, all 7 code steps rise | 22.29 dB fast | 20 to 26 dB, 7 steps | both cells extracted |
+| gain from a supply ramp, transient FFT | 23.43 dB, all 7 settled code steps rise | 22.31 dB fast | 20 to 26 dB, 7 steps | both cells extracted |
 
 The drawn output stack puts 55.8 fF a side of wiring on the cascode emitter node, against the 25 fF that
 the schematic estimated, so HD3 lost about 0.5 dB: -69.4 to -68.9 dBc at tt, -66.0 to -65.4 dBc at fast
@@ -61,7 +61,8 @@ seeds at fast (`make hd2-spread` on commit 5dd0f6e) the rms HD2 is -59.81 dBc, t
 the worst -50.10 dBc, against -60.28 dBc rms with the output stack a schematic (other draws), so the
 -62 dBc target of our own stays open (doc/records.md).
 
-The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit 7fea99a):
+The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit 220c264, with
+the same figures as in that of 7fea99a):
 DRC and LVS clean, and four rows from the core testbench, which drives the extracted core through ef_in
 from the 200 ohm source and loads it with the schematic vga and the rest of the schematic chain. Its
 limits were derived from the chain rows before the core was drawn (doc/core_limits.md).
@@ -93,14 +94,17 @@ Unlocked figures of the vce and startup testbenches, at every corner, and the se
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench in the CI run of commit 7fea99a, and every transistor figure beside them is the chain with
-both cells drawn.
+its testbench in the CI run of commit 220c264, and every transistor figure beside them is the chain with
+both cells drawn. The model's IM3 rose by 1.3 dB at tt when it gained the in-band cubics (section Behavioural
+model); the transistor two-tone run beside it at tt gives -70.45 and -69.81 dBc at 1.5/1.6 and 1.6/1.7 GHz,
+so the model is 0.74 dB optimistic at most, inside the 1 dB target of our own.
 
 | model figure | tt | worst corner | limit |
 |---|---|---|---|
 | the model's HD3 less the transistor chain's, magnitude | 0.09 dB | | at most 3 dB, at tt |
 | the model's chain HD3 at 400 mVpp out, top code | -69.0 dBc | -65.8 dBc fast | at most -60 dBc |
-| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -71.8 dBc | -68.7 dBc fast | at most -65 dBc (stretch) |
+| the model's two-tone IM3 across 1.5 to 1.7 GHz, 400 mVpp envelope | -70.5 dBc | -69.1 dBc fast | at most -65 dBc (stretch) |
+| the model's IM3 less the transistor chain's, larger of two tone pairs, magnitude (our own) | 0.74 dB | | target 1 dB, at tt |
 
 The datasheet (doc/datasheet.md) gives the gain and noise figure of every code, HD3 against output level,
 the group delay, the power and the area at the four corners, each marked model, schematic or extracted.
@@ -309,7 +313,7 @@ hd, function and model on commit 1817750 (build/runs/cpu).
 | power | tt | 0.16 CPU min | 0.2 min |
 | vce | 4 corners | 3.5 CPU min | 1.2 min a corner |
 | stability | 4 corners | 6.1 CPU min | 2 min a corner |
-| startup | 4 corners | 0.6 CPU min | 0.3 min a corner |
+| startup | none (no row uses it) | 0.6 CPU min | 0.3 min a corner |
 | hd | 4 corners and 20 seeds at tt | 9.5 CPU min | 0.5 min a run |
 | function | 4 corners | 1.8 CPU min | 0.6 min a corner |
 | model | 4 corners, 4 more under the model fault | 9.8 CPU min | 3.5 min at tt, 3 min at the others |
@@ -318,15 +322,17 @@ The budgets add up to about 60 CPU minutes for signoff/emblin.toml with its two 
 prints the CPU time of each configuration's run and their sum, which includes the extractions, DRC, LVS
 and fault builds.
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 7fea99a beside
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 220c264 beside
 the project's shared folder, with an empty HOME and nothing else running on this machine's 8 cores, it
-took 25 min 39 s and 145 CPU minutes (user and system time of the whole run, builds and pytest included):
-pytest (201 cases), then `signoff run` on signoff/core.toml (SIGNOFF PASS, the layout fault caught), on
-signoff/emblin.toml (SIGNOFF PASS, all 17 rows met at every corner, the DAC and the model faults caught;
-the spec group took 930 s and the faults 373 s) and on signoff/output_stack.toml (SIGNOFF PASS, DRC and
-LVS clean, its six rows met, its layout fault caught), then the open items. The earlier clean-clone runs
-of 48 min 56 s (commit d5855da) and 46 min 33 s (commit 1efd29f) shared the machine with other
-simulations (notes "Chain: CI time with the drawn output stack").
+took 14 min 23 s and 61 CPU minutes (user and system time of the whole run, builds and pytest included),
+of which the three sign-off runs took 60.3 (core 4.5, emblin 49.1, output stack 6.8), as `make signoff`
+printed. pytest passed its 239 cases, then `signoff run` gave SIGNOFF PASS on signoff/core.toml (the
+layout fault caught), on signoff/emblin.toml (all 17 rows met at every corner, the DAC and the model
+faults caught; the spec group took 407 s and the faults 233 s) and on signoff/output_stack.toml (DRC and
+LVS clean, its six rows met, its layout fault caught), then the open items were printed. The clean-clone
+run of commit 7fea99a, before the hd, function and model decks were made cheaper, took 25 min 39 s and
+145 CPU minutes (notes "hd testbench: cost of the deck", "Chain function testbench: codes read before
+they settle" and "model: two-tone IM3 against the transistor chain").
 
 ## Tools
 

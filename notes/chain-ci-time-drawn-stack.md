@@ -42,3 +42,14 @@ Both runs above shared the machine with other simulations (an area replay during
 signoff's pool of one worker a core cannot see. A fresh clone of commit 7fea99a, with an empty HOME and
 nothing else running, took 25 min 39 s and 145 CPU minutes for the whole `.ci/run` (the emblin spec group
 930 s, its faults 373 s), so CI is inside its 30 minutes on 8 cores. The fingers were not merged.
+
+## Within the CPU budget
+
+The budget is now counted in CPU minutes, since a CI machine may have two cores: 120 for CI's simulations
+now, 180 once the power-down testbenches and three more drawn blocks are added. The hd testbench (24 runs),
+the function testbench and the model testbench's fit deck took most of it, and each was made cheaper
+against its own figures (notes "hd testbench: cost of the deck", "Chain function testbench: codes read
+before they settle" and "model: two-tone IM3 against the transistor chain"). A fresh clone of commit
+220c264, with an empty HOME and nothing else running, then took 14 min 23 s and 61 CPU minutes for the
+whole `.ci/run`, 60.3 of them in the three sign-off runs (emblin spec group 407 s, faults 233 s). The
+fingers of the extracted output stack are still not merged.
