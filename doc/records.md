@@ -112,7 +112,26 @@ its seeds draw the same areas.
 
 The rms misses the -62 dBc target by 2.2 dB, and the worst seed keeps 0.1 dB to the -50 dBc of the
 locked row, which is judged at tt (-57.7 dBc worst of 20 in the CI run of d5855da). The 20 seeds at tt
-in that run give -62.8 dBc median. The area replay of seeds 80, 33 and 24 has not been run.
+in that run give -62.8 dBc median. The same 100 seeds were run again with the cheaper hd deck (`make hd2-spread JOBS=7` on commit 5270128, run
+build/signoff/hd2-spread, 7.7 minutes, 52 CPU minutes): rms -59.80 dBc, median -62.82 dBc, worst -50.09 dBc
+(seed 80), then 33 (-52.15) and 24 (-52.83), every seed within 0.01 dB of the run of 5dd0f6e, since no npn
+instance changed. `make area-replay RUN=build/signoff/hd2-spread JOBS=3` on the same commit (run
+build/area-replay, 14 CPU minutes) replayed each of the three worst seeds' npn areas one block at a time on
+the nominal chain, HD2 in dBc at fast:
+
+| areas of | seed 80 | seed 33 | seed 24 |
+|---|---|---|---|
+| ef_in | -58.4 | -76.5 | -82.7 |
+| gm | -66.4 | -58.7 | -78.0 |
+| gain_fixed | -75.3 | -70.2 | -71.8 |
+| vga | -57.3 | -60.9 | -53.3 |
+| cascode, ef_out | -88.3, -85.3 | -86.5, -86.9 | -86.5, -89.7 |
+| every npn | -50.0 | -52.3 | -52.8 |
+| the seed's own run | -50.1 | -52.1 | -52.8 |
+
+The vga's areas set seed 24 alone (its pair-to-diode area ratio off by 5.4 %), but seed 80 needs the
+ef_in's and the vga's together, and seed 33 gm's and the vga's, so an offset ahead of the vga counts as
+much as the vga's own ratio in two of the three worst seeds.
 
 ## The redesigned output stack
 
