@@ -380,7 +380,9 @@ transistor runs kept outside the project.
        target, worst -50.1 dBc.
      - costs margin hot
      - Stays pending with its figures. No circuit changed in this round: the scan of D on the model did
-       not promise the stretch row, so no attempt was made and the spread was not run again.
+       not promise the stretch row, so no attempt was made. The spread run again with the cheaper hd deck
+       gives -59.80 dBc rms on the same draws, and the area replay of its three worst seeds finds the vga's
+       areas in all three, with ef_in's or gm's beside them in two.
      - the 100-seed spread recorded with each drawn change (``make hd2-spread``)
    * - R36
      - The model's two-tone IM3 was 1.3 and 2.0 dB optimistic at tt against a transistor two-tone run,
