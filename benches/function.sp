@@ -6,16 +6,10 @@
 * The gain at code 0 still rises by 0.06 dB from 140 to 300 ns after the ramp and no further (tt), so code 0
 * starts at 300 ns. Each code dwells 12 cycles, and the slowest step (3 to 4) settles before the last 4
 * cycles, which are read.
-.param ramp=1n settle=300n dwell=7.5n tone={settle-5n}
+* The tone is held off until 8 cycles before code 0.
+.param ramp=1n settle=300n dwell=7.5n tone={settle-5n} src_delay={tone}
 .csparam tone={tone} finish={settle+8*dwell}
-
-* the bench source, its tone held off until 8 cycles before code 0
-vsrcp srcp 0 dc 0 ac 0.5 sin(0 {src_amp/2} {src_freq} {tone})
-esrcn srcn 0 srcp 0 {src_sign}
-rsrcp srcp srcp_r 100 noisy={src_noisy}
-rsrcn srcn srcn_r 100 noisy={src_noisy}
-csrcp srcp_r inp {src_couple}
-csrcn srcn_r inn {src_couple}
+.include include/source.inc
 
 vcc vcc 0 pwl(0 0 {ramp} {vdd})
 .include include/reference.inc
