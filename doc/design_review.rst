@@ -371,8 +371,8 @@ transistor runs kept outside the project.
        and HD2 within 0.07 dB at every corner and 0.02 dB on the 20 seeds), the function testbench settles
        its bias without the tone in long steps (a ninth), and the model's fit transients run 4 cycles at
        T/256. Each testbench has a CPU budget a corner in the README, and ``make signoff`` prints the CPU
-       time of every configuration. A clean clone of 220c264 on an idle machine took 14 min 23 s, 60.3
-       CPU minutes in the sign-off runs.
+       time of every configuration. Clean clones of 220c264 and d2e2621 on an idle machine took 14 min 23 s
+       and 16 min 56 s, with 60.3 and 71.9 CPU minutes in the sign-off runs.
      - CI time and CPU sum from a clean clone on an idle machine (notes "Chain: CI time with the drawn
        output stack")
    * - R35

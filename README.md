@@ -26,7 +26,7 @@ flow and no logic fault, and the specification's rows judge it on transistors.
 ## Results
 
 Every chain testbench simulates both drawn cells extracted (capacitance only) inside the schematic chain.
-The chain figures below come from the CI run of commit 220c264 (`.ci/run` on a fresh clone, `signoff run
+The chain figures below come from the CI runs of commits 220c264 and d2e2621 (`.ci/run` on a fresh clone, `signoff run
 signoff/emblin.toml`, SIGNOFF PASS), whose four locked corners and 20 mismatch seeds at tt are the
 specification's. The figures before the output stack was drawn (commit c5e5a2e) are in doc/records.md.
 The limits are the specification's.
@@ -61,8 +61,8 @@ seeds at fast (`make hd2-spread` on commit 5dd0f6e) the rms HD2 is -59.81 dBc, t
 the worst -50.10 dBc, against -60.28 dBc rms with the output stack a schematic (other draws), so the
 -62 dBc target of our own stays open (doc/records.md).
 
-The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI run of commit 220c264, with
-the same figures as in that of 7fea99a):
+The core is also judged on its own by signoff/core.toml (SIGNOFF PASS in the CI runs of commits 220c264 and
+d2e2621, with the same figures as in that of 7fea99a):
 DRC and LVS clean, and four rows from the core testbench, which drives the extracted core through ef_in
 from the 200 ohm source and loads it with the schematic vga and the rest of the schematic chain. Its
 limits were derived from the chain rows before the core was drawn (doc/core_limits.md).
@@ -94,7 +94,7 @@ Unlocked figures of the vce and startup testbenches, at every corner, and the se
 cold_high, fast and fast_low are in doc/records.md.
 
 The behavioural model (below) is judged by three rows of the chain's configuration. The figures come from
-its testbench in the CI run of commit 220c264, and every transistor figure beside them is the chain with
+its testbench in the CI runs of commits 220c264 and d2e2621, and every transistor figure beside them is the chain with
 both cells drawn. The model's IM3 rose by 1.3 dB at tt when it gained the in-band cubics (section Behavioural
 model); the transistor two-tone run beside it at tt gives -70.45 and -69.81 dBc at 1.5/1.6 and 1.6/1.7 GHz,
 so the model is 0.74 dB optimistic at most, inside the 1 dB target of our own.
@@ -322,17 +322,21 @@ The budgets add up to about 60 CPU minutes for signoff/emblin.toml with its two 
 prints the CPU time of each configuration's run and their sum, which includes the extractions, DRC, LVS
 and fault builds.
 
-CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit 220c264 beside
+CI (`.ci/run`) installs what the build needs and runs `make test`. On a fresh clone of commit d2e2621 beside
 the project's shared folder, with an empty HOME and nothing else running on this machine's 8 cores, it
-took 14 min 23 s and 61 CPU minutes (user and system time of the whole run, builds and pytest included),
-of which the three sign-off runs took 60.3 (core 4.5, emblin 49.1, output stack 6.8), as `make signoff`
+took 16 min 56 s and 72 CPU minutes (user and system time of the whole run, builds and pytest included),
+of which the three sign-off runs took 71.9 (core 5.2, emblin 59.0, output stack 7.7), as `make signoff`
 printed. pytest passed its 239 cases, then `signoff run` gave SIGNOFF PASS on signoff/core.toml (the
 layout fault caught), on signoff/emblin.toml (all 17 rows met at every corner, the DAC and the model
-faults caught; the spec group took 407 s and the faults 233 s) and on signoff/output_stack.toml (DRC and
-LVS clean, its six rows met, its layout fault caught), then the open items were printed. The clean-clone
-run of commit 7fea99a, before the hd, function and model decks were made cheaper, took 25 min 39 s and
-145 CPU minutes (notes "hd testbench: cost of the deck", "Chain function testbench: codes read before
-they settle" and "model: two-tone IM3 against the transistor chain").
+faults caught; the spec group took 459 s and the faults 295 s) and on signoff/output_stack.toml (DRC and
+LVS clean, its six rows met, its layout fault caught), then the open items were printed. A clean-clone
+run of commit 220c264 the hour before, whose testbenches differ only in the text of the bench source,
+gave the same figures in 14 min 23 s and 60.3 CPU minutes of sign-off runs, so the CPU time scatters by
+about 20 % from one idle run to the next (the hd deck at tt took 19.7 and 21.7 CPU seconds on the two
+texts run side by side). The clean-clone run of commit 7fea99a, before the hd, function and model decks
+were made cheaper, took 25 min 39 s and 145 CPU minutes (notes "hd testbench: cost of the deck", "Chain
+function testbench: codes read before they settle" and "model: two-tone IM3 against the transistor
+chain").
 
 ## Tools
 

@@ -51,5 +51,7 @@ the function testbench and the model testbench's fit deck took most of it, and e
 against its own figures (notes "hd testbench: cost of the deck", "Chain function testbench: codes read
 before they settle" and "model: two-tone IM3 against the transistor chain"). A fresh clone of commit
 220c264, with an empty HOME and nothing else running, then took 14 min 23 s and 61 CPU minutes for the
-whole `.ci/run`, 60.3 of them in the three sign-off runs (emblin spec group 407 s, faults 233 s). The
+whole `.ci/run`, 60.3 of them in the three sign-off runs (emblin spec group 407 s, faults 233 s). A fresh
+clone of commit d2e2621, which changed only the text of the bench source, took 16 min 56 s and 71.9 CPU
+minutes of sign-off runs with the same figures, so an idle run's CPU time scatters by about 20 %. The
 fingers of the extracted output stack are still not merged.
