@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import harmonics, netlist, picks, rawfile
+from . import harmonics, netlist, picks, rawfile, settling
 from .harmonics import MeasurementError
 
 TONE = 1.6e9
@@ -332,8 +332,6 @@ def code_timing(deck):
 
 
 def function(folder):
-    from . import settling
-
     settle, dwell = code_timing(netlist.read_texts(folder / "run.sp")[0])
     plot = rawfile.read_plot(folder / "function.raw", "Transient")
     time = np.real(plot.scale)
