@@ -1,7 +1,8 @@
 * emblin startup: supply ramp of 1 us with no tone, largest npn13G2 Vce once VCC has passed 90 %
 .include include/defaults.inc
-* The input pins self-bias through about 3 kohm, so their coupling must charge within the ramp. 20 pF does
-* (ten times an on-chip coupling capacitor); the 2 nF of the other testbenches would take about 30 us.
+* The input pins self-bias through about 3 kohm and lag VCC by the ramp's slope times the coupling's time
+* constant. 20 pF (ten times an on-chip coupling capacitor) keeps that lag small with this ramp; the 2 nF of
+* the other testbenches would take about 30 us to charge.
 .param ramp=1u src_couple=20p
 .include include/source.inc
 vcc vcc 0 pwl(0 0 {ramp} {vdd})

@@ -194,8 +194,8 @@ them are named in doc/records.md.
        cold_high. No figure covered start-up.
      - device safety, unverified at a realistic ramp
      - A start-up testbench with a 1 us supply ramp and no tone prints the largest npn Vce once VCC has
-       passed 90 %, which is 1.17 V at most over the locked corners. It holds only if the input coupling
-       charges through the pins' 3 kohm within the ramp (20 pF does, 200 pF does not). With the 2 nF that
+       passed 90 %, which is 1.17 V at most over the locked corners. It holds for that ramp with at most
+       20 pF of input coupling, the case that was run (datasheet, Operating conditions). With the 2 nF that
        the other testbenches use for their 10 MHz reference, the ef_in followers carry their current at
        1.5 to 2.4 V of Vce for about 8 us, so the driver's coupling is a condition of the chain.
      - startup testbench, vce_max_v recorded at every corner

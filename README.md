@@ -367,8 +367,10 @@ chain").
   1 kohm.
 - The testbenches that start from a supply ramp couple the source through less, because the input pins
   self-bias through about 3 kohm and 2 nF would take some 30 us to charge: 2 pF in the function testbench
-  and 20 pF in the start-up testbench. The chain's start-up needs the driver's coupling to charge within
-  the supply ramp (20 pF does for a 1 us ramp, 200 pF does not).
+  and 20 pF in the start-up testbench. The chain's start-up keeps its npn13G2 devices within 1.5 V of Vce
+  with a 1 us supply ramp and at most 20 pF of input coupling, the case that the start-up testbench runs;
+  the datasheet's operating conditions (row "input coupling at power-up") say why a coupling that only
+  charges within the ramp is not enough.
 - Every simulation has `rshunt=1e8` (10 nA at 1 V from every node to ground), which the mismatch seeds at
   fast need for their operating point.
 - Gain is taken from the source EMF to OUTP - OUTN. The noise figure is taken against the source's

@@ -23,8 +23,9 @@ output follower at cold_high when the step was allowed to reach 20 ns.
 
 The 2 nF of the other testbenches is a bench value that keeps the 10 MHz reference of the peaking figure on
 flat gain. On chip the stage before emblin couples through a few picofarads, which is plenty at 1.6 GHz. The
-start-up testbench uses 20 pF, ten times that, and the design review states the condition that the chain
-needs: the input coupling must charge through about 3 kohm well within the supply ramp (20 pF does for a
-1 us ramp, 200 pF does not). The testbench integrates with gear at reltol 1e-4 and steps at most 5 ns (gear alone still stopped at
+start-up testbench uses 20 pF, ten times that, with a 1 us ramp, and the chain's start-up condition is that
+case, the one that was run: a 1 us supply ramp with at most 20 pF of input coupling. A coupling that only
+charges through about 3 kohm within the ramp is not enough, because the pins lag VCC by the ramp's slope
+times the coupling's time constant, and the followers conduct across that lag. The testbench integrates with gear at reltol 1e-4 and steps at most 5 ns (gear alone still stopped at
 cold_high once rshunt went to 1e8), and it then runs in seconds at all eight corners of benches/crossings.toml. A chain that must also take a large coupling would need a pre-charge of the input pins or a
 follower current that waits for them; neither is built.
