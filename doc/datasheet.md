@@ -57,7 +57,7 @@ flow and no logic fault, and its specification rows judge it on transistors.
 | load | the quantiser's input pair: an sg13_hv_pmos pair with a 200 uA PMOS mirror tail, 2 kohm drains and 200 fF of cap_cmim on each gate |
 | tone | 1.6 GHz, band 1.5 to 1.7 GHz |
 | gain pins | driven through 1 kohm each |
-| input coupling at power-up | Start-up keeps every npn13G2 within 1.5 V of Vce with a 1 us supply ramp and at most 20 pF of input coupling, the case that the start-up testbench runs: it gives 1.19 V at most once VCC has passed 90 %, over eight corners (runs on commit c5e5a2e in the records outside CI, section "The redesigned output stack", with the core drawn and extracted and the output stack as its schematic). A slower ramp lowers the pins' lag, but no slower ramp was run. A coupling that only charges within the ramp is not enough, because the pins, which self-bias through about 3 kohm, lag VCC by the ramp's slope times the coupling's time constant. A faster ramp or a larger coupling puts the ef_in followers above 1.5 V while they conduct: with the 1 us ramp, 200 pF gave 2.2 V for about 0.8 us and 2 nF up to 2.4 V for about 8 us, and the function testbench's 1 ns ramp gave 2.6 V at cold_high. These three come from the schematic chain of the first start-up runs, before commit 9eea13f, and no run on the drawn cells repeats them (notes "Chain start-up: Vce while the input pins self-bias"; design review, R16). The testbenches that start from a supply ramp couple the source through 2 pF (function) and 20 pF (start-up), and the others through the 2 nF above. |
+| input coupling at power-up | Start-up keeps every npn13G2 within 1.5 V of Vce with a 1 us supply ramp and at most 20 pF of input coupling, the case that the start-up testbench runs: it gives 1.19 V at most once VCC has passed 90 %, over eight corners (runs on commit c5e5a2e in the records outside CI, section "The redesigned output stack", with the core drawn and extracted and the output stack as its schematic). A slower ramp lowers the pins' lag, but no slower ramp was run. A coupling that only charges within the ramp is not enough, because the pins, which self-bias through about 3 kohm, lag VCC by the ramp's slope times the coupling's time constant. A faster ramp or a larger coupling puts the ef_in followers above 1.5 V while they conduct: with the 1 us ramp, 200 pF gave 2.2 V for about 0.8 us and 2 nF up to 2.4 V for about 8 us, and the function testbench's 1 ns ramp gave 2.6 V at cold_high. These three come from the schematic chain, with no cell drawn, in the first start-up runs and the design review of commits 9eea13f and bfdb548, and no run on the drawn cells repeats them (notes "Chain start-up: Vce while the input pins self-bias"; design review, R16). The testbenches that start from a supply ramp couple the source through 2 pF (function) and 20 pF (start-up), and the others through the 2 nF above. |
 
 The four corners below are the specification's locked corners. Every table gives all four, unless it says
 otherwise.
